@@ -1,0 +1,62 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CORNER ?= tt_1p20V_27C
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export TMPDIR := /tmp
+
+RTL := rtl/brevflight_ctrl.sv
+VVP := build/rtl/brevflight_ctrl.vvp
+GATES := build/synth/brevflight_ctrl.spice
+
+.PHONY: all rtl synth sizing test pytest logic shot signoff check clean
+
+all: sizing rtl synth
+
+# CONTROL LOGIC
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s brevflight_ctrl_cosim -o $@ $(RTL)
+
+synth: $(GATES)
+
+$(GATES): $(RTL) synth/brevflight_ctrl.tcl synth/spice_netlist.py
+	mkdir -p $(dir $@)
+	yosys -q -l build/synth/yosys.log -c synth/brevflight_ctrl.tcl
+	$(PYTHON) synth/spice_netlist.py build/synth/brevflight_ctrl.json $@
+
+logic: build/rtl/tb_brevflight_ctrl.vvp
+	vvp -n $<
+
+build/rtl/tb_brevflight_ctrl.vvp: $(RTL) tests/logic/tb_brevflight_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s tb_brevflight_ctrl -o $@ $^
+
+# SIZING TABLES
+sizing:
+	$(PYTHON) sizing/mos_gmid.py
+	$(PYTHON) sizing/inverter_delay.py
+	$(PYTHON) sizing/flipflop_delay.py
+
+# TESTS AND SIGN-OFF
+pytest:
+	$(PYTHON) -m pytest -q
+
+test: pytest logic
+
+shot: all
+	signoff sim signoff/brevflight.toml shot10 --corner $(CORNER) | grep -E "code_10ns|ext_delta|row function"
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run -j $(JOBS) $$config || exit 1; \
+	done
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+sar_dac transfer: top-plate step and weight of every bit, sampling offset and settling
+
+.param vin_level = 0.6
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 {vdd}
+Vrefp refp_src 0 0.855
+Rrefp refp_src vrefp 10
+Vrefn refn_src 0 0.343
+Rrefn refn_src vrefn 10
+Vcm vcm_src 0 0.35
+Rcm vcm_src vcm 10
+Vin vin_src 0 pwl(0 0.343 2n 0.343 2.2n {vin_level})
+Rin vin_src vin 50
+
+* LOGIC INPUTS
+* SAMPLE falls at 60 ns, then each bit from B9 down is high for 20 ns and low for 20 ns.
+Vsample sample_src 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
+Rsample sample_src sample 50
+Vb9 b9_src 0 pwl(0 0 80n 0 80.2n {vdd} 100n {vdd} 100.2n 0)
+Vb8 b8_src 0 pwl(0 0 120n 0 120.2n {vdd} 140n {vdd} 140.2n 0)
+Vb7 b7_src 0 pwl(0 0 160n 0 160.2n {vdd} 180n {vdd} 180.2n 0)
+Vb6 b6_src 0 pwl(0 0 200n 0 200.2n {vdd} 220n {vdd} 220.2n 0)
+Vb5 b5_src 0 pwl(0 0 240n 0 240.2n {vdd} 260n {vdd} 260.2n 0)
+Vb4 b4_src 0 pwl(0 0 280n 0 280.2n {vdd} 300n {vdd} 300.2n 0)
+Vb3 b3_src 0 pwl(0 0 320n 0 320.2n {vdd} 340n {vdd} 340.2n 0)
+Vb2 b2_src 0 pwl(0 0 360n 0 360.2n {vdd} 380n {vdd} 380.2n 0)
+Vb1 b1_src 0 pwl(0 0 400n 0 400.2n {vdd} 420n {vdd} 420.2n 0)
+Vb0 b0_src 0 pwl(0 0 440n 0 440.2n {vdd} 460n {vdd} 460.2n 0)
+Rb9 b9_src b9 50
+Rb8 b8_src b8 50
+Rb7 b7_src b7 50
+Rb6 b6_src b6 50
+Rb5 b5_src b5 50
+Rb4 b4_src b4 50
+Rb3 b3_src b3 50
+Rb2 b2_src b2 50
+Rb1 b1_src b1 50
+Rb0 b0_src b0 50
+
+Xdac vin vrefp vrefn vcm top sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 sar_dac
+
+* NEXT STAGE, HELD IN RESET
+Vclk clk_src 0 0
+Rclk clk_src clk 50
+Xcmp vcm top clk out vdd 0 comparator
+Cw_out out 0 10f
+
+.control
+save v(top) v(vin) v(vrefp) v(vrefn) v(vcm) v(xdac.bot9)
+tran 0.2n 480n
+
+* STEP OF EVERY BIT
+* Each high level is taken against the mean of the low levels on either side, which
+* cancels the slow drift of the top plate by junction leakage. Settling is read 8 ns
+* after the bit edge against the level 20 ns after it.
+meas tran top_zero find v(top) at=79.8n
+let low_before = top_zero
+let step_sum = 0
+let settle_lsb = 0
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let start = 80n + (9 - $bit)*40n
+  let at_early = start + 8n
+  let at_high = start + 19.8n
+  let at_low = start + 39.8n
+  meas tran top_early find v(top) at=$&at_early
+  meas tran top_high find v(top) at=$&at_high
+  meas tran top_low find v(top) at=$&at_low
+  let step$bit = top_high - (top_low + low_before)/2
+  let step_sum = step_sum + step$bit
+  let error = abs(top_early - top_high)/0.5m
+  if error > settle_lsb
+    let settle_lsb = error
+  end
+  let low_before = top_low
+end
+
+* WEIGHTS AND ATTENUATION
+* The dummy unit never leaves VREFN, so the bits span 1023 of the 1024 units.
+meas tran vin_held find v(vin) at=59n
+meas tran refp find v(vrefp) at=79.8n
+meas tran refn find v(vrefn) at=79.8n
+meas tran common find v(vcm) at=79.8n
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let weight = 1023*step$bit/step_sum
+  echo "weight$bit = $&weight"
+end
+let attenuation = step_sum/((refp - refn)*1023/1024)
+let sample_offset_mv = 1e3*(top_zero - common - attenuation*(refn - vin_held))
+echo "attenuation = $&attenuation"
+echo "sample_offset_mv = $&sample_offset_mv"
+echo "settle_lsb = $&settle_lsb"
+
+* SAMPLING FROM 50 OHM
+meas tran bottom_final find v(xdac.bot9) at=59n
+let level = bottom_final - 0.25m
+meas tran t_level when v(xdac.bot9)=$&level rise=1
+if t_level > 0
+  let sample_settle_ns = 1e9*(t_level - 2.1n)
+  echo "sample_settle_ns = $&sample_settle_ns"
+else
+  echo "dac_block: the MSB bottom plate never came within 0.5 LSB of VIN"
+end
+.endc
+.end

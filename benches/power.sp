@@ -1,0 +1,50 @@
+power: one 20 ns shot in a 1 us period of a 1 MHz shot rate, with the control logic as kit cells
+.include circuits/brevflight.spice
+.include circuits/integrator.spice
+.include circuits/sample_hold.spice
+
+* SUPPLY, 1 OHM
+* The 1 nH of the other benches changes no average and tripled this bench's run time.
+Vsupply vdd_src 0 pwl(0 0 10n {vdd})
+Rsupply vdd_src vdd 1
+.include benches/fixture.spice
+
+* LOGIC AS ITS SYNTHESISED NETLIST
+.subckt brevflight_ctrl CLK RST_N START STARTED STOPPED CMP HOLD INT_RST CLR SAMPLE CMP_CLK
++ B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ DONE NORET OVERRUN VDD VSS
+Xgates CLK RST_N START STARTED STOPPED CMP HOLD INT_RST CLR SAMPLE CMP_CLK
++ B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ DONE NORET OVERRUN VDD VSS brevflight_ctrl_gates
+.ends brevflight_ctrl
+
+* ONE 20 NS SHOT
+Vstart start_src 0 pwl(0 0 150n 0 150.2n {vdd} 154n {vdd} 154.2n 0)
+Vfe fe_src 0 pwl(0 0.3 170n 0.3 170.2n 0.95 174n 0.95 174.2n 0.3)
+Vsel sel_src 0 0
+Vext ext_src 0 0
+
+.tran 1n 1150n
+.save v(vdd) v(vcm_src) v(vrefp_src) v(vrefn_src) v(iref) i(vsupply) i(vvcm) i(vvrefp) i(vvrefn) v(done)
+
+.control
+run
+
+* AVERAGE OVER ONE PERIOD FROM START
+let p_supply = -v(vdd) * i(vsupply)
+let p_refs = -v(vcm_src) * i(vvcm) - v(vrefp_src) * i(vvrefp) - v(vrefn_src) * i(vvrefn)
+let p_bias = v(iref) * 10u
+meas tran supply_w avg p_supply from=150n to=1150n
+meas tran refs_w avg p_refs from=150n to=1150n
+meas tran bias_w avg p_bias from=150n to=1150n
+let total = (supply_w + refs_w + bias_w) * 1000
+let supply = supply_w * 1000
+echo "power_mw = $&total"
+echo "supply_mw = $&supply"
+
+* IDLE SHARE
+meas tran idle_w avg p_supply from=600n to=1100n
+let idle = idle_w * 1000
+echo "idle_supply_mw = $&idle"
+.endc
+.end

@@ -1,0 +1,77 @@
+shot10: a shot without STOP, then 10 ns by discriminator and 10 ns by STOP_EXT
+.include circuits/brevflight.spice
+.include circuits/integrator.spice
+.include circuits/sample_hold.spice
+.include circuits/brevflight_ctrl_cosim.spice
+
+.include benches/supply.spice
+.include benches/fixture.spice
+
+* SHOTS, START 4 NS WIDE
+Vstart start_src 0 pwl(0 0 150n 0 150.2n {vdd} 154n {vdd} 154.2n 0 550n 0 550.2n {vdd} 554n {vdd} 554.2n 0 990n 0 990.2n {vdd} 994n {vdd} 994.2n 0)
+Vfe fe_src 0 pwl(0 0.3 560n 0.3 560.2n 0.95 564n 0.95 564.2n 0.3)
+Vsel sel_src 0 pwl(0 0 940n 0 940.2n {vdd})
+Vext ext_src 0 pwl(0 0 1000n 0 1000.2n {vdd} 1004n {vdd} 1004.2n 0)
+
+.tran 1n 1400n
+.save v(vdd) v(done) v(noret) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xdut.ramp) v(xdut.held) v(xdut.sample)
+
+.control
+run
+meas tran vdd_end find v(vdd) at=1390n
+let half = vdd_end/2
+let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
+
+* CODES AFTER EACH DONE
+foreach shot 1 2 3
+  unlet tdone
+  meas tran tdone when v(done)=$&half rise=$shot
+  let tread = tdone + 5n
+  unlet code
+  meas tran code find codeword at=$&tread
+  let code$shot = code
+  echo "code_shot$shot = $&code"
+end
+echo "code_10ns = $&code2"
+let delta = abs(code3 - code2)
+echo "ext_delta_lsb = $&delta"
+
+* NO-STOP SHOT
+meas tran tdone1 when v(done)=$&half rise=1
+let tnoret = tdone1 + 5n
+meas tran noret_first find v(noret) at=$&tnoret
+let noret_flag = noret_first gt half
+echo "noret_no_stop = $&noret_flag"
+
+* INTEGRATOR AT EACH START
+meas tran ramp_start1 find v(xdut.ramp) at=149.9n
+meas tran ramp_start2 find v(xdut.ramp) at=549.9n
+meas tran ramp_start3 find v(xdut.ramp) at=989.9n
+let highest = ramp_start1
+let lowest = ramp_start1
+if ramp_start2 > highest
+  let highest = ramp_start2
+end
+if ramp_start3 > highest
+  let highest = ramp_start3
+end
+if ramp_start2 < lowest
+  let lowest = ramp_start2
+end
+if ramp_start3 < lowest
+  let lowest = ramp_start3
+end
+let spread = (highest - lowest) / 0.5m
+echo "ramp_at_start_v = $&ramp_start1"
+echo "ramp_start_spread_lsb = $&spread"
+
+* HELD VOLTAGE AT THE END OF DAC SAMPLING
+meas tran tsample_end when v(xdut.sample)=$&half fall=2
+let tlate = tsample_end + 15n
+meas tran held_end find v(xdut.held) at=$&tsample_end
+meas tran held_late find v(xdut.held) at=$&tlate
+let settle = abs(held_end - held_late) / 0.5m
+echo "hold_settle_lsb = $&settle"
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading the requirements and the plan alone, and the plan was fixed before design work began.
+A second set of cases came from a later reading of the plan, with nothing simulated.
+Each finding below has a failing case, its severity, the fix and the test or run that covers it.
+A finding whose run does not exist yet says so.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A PMOS-input follower at ss, 1.14 V and 0 C follows only to about 0.47 V, while the held voltage spans 0.35 to 0.85 V.
+     - serious
+     - The sample-and-hold is the integrator's OTA in flip-around form, so its inputs stay at VCM.
+     - chain prints held_20ns_v and held_30ns_v at every corner. The mismatch bench ends runs at ss and ff.
+   * - DR-2
+     - At ff the cap corner gives 31.1 codes/ns, and with a 40-code pedestal the 30 ns code reaches 1014 to 1022.
+     - serious
+     - Pedestal of 14 codes (VREFN 0.343 V, VREFP 0.855 V), slope aimed at 27.5 codes/ns at tt.
+     - rows code_min and code_max (chain), code_min_mismatch and code_max_mismatch (ends, ten fixed seeds).
+   * - DR-3
+     - 1 Mohm across IREF takes 5% of the current and puts the ss slope at 23.7 codes/ns.
+     - serious
+     - The benches put 10 Mohm and 1 pF across IREF, and C_int is trimmed from a whole-chain run at tt.
+     - benches/fixture.spice, row slope at every corner.
+   * - DR-4
+     - A 4 ns START is missed by a two-flop synchroniser at 50 MHz, the gating stays set and a stale ramp is converted.
+     - serious
+     - The logic synchronises STARTED, never the pin. RST_N holds CLR and INT_RST high.
+     - shot10 (4 ns START pulses, the first 50 ns after RST_N), and the Icarus bench's reset test.
+   * - DR-5
+     - After a long pause the integrator has ramped on leakage, and the first shot reads 1023 with NORET low.
+     - serious
+     - The integrator stays in reset while idle and STARTED opens it.
+     - shot10 prints the integrator output at each START (ramp_start_spread_lsb).
+   * - DR-6
+     - Shots 1.05 us apart put ripple edges at two offsets only.
+     - serious
+     - Ripple edges of each polarity are placed at five points of the sequence, each in a short transient of its own, with START on a CLK edge.
+     - row ripple_shift, worst of ten placed shots against a clean one.
+   * - DR-7
+     - Ten mismatch samples reach only about 1.5 sigma.
+     - serious
+     - The mismatch rows judge the mean less or plus three sigma.
+     - rows code_min_mismatch, code_max_mismatch.
+   * - DR-8
+     - The DAC loads the hold OTA with 2.2 pF, and an OTA compensated for 1.2 pF falls to 45 degrees.
+     - minor
+     - The OTA is compensated for the DAC load, and the held step must settle in the two sampling cycles.
+     - rows stability_hold and stability_integrator, hold_settle_lsb printed by shot10.
+   * - DR-9
+     - SUM dips 30 to 45 mV during the ramp and the sink loses that headroom.
+     - minor
+     - The dip is budgeted and the sink stays saturated through it.
+     - chain prints sum_min_v, row fit_error at ss.
+   * - DR-10
+     - The sink's noise was missing from the noise budget.
+     - minor
+     - An RC filter on the sink gate, and the noise bench includes the sink and its bias.
+     - stretch row time_noise.
+   * - DR-11
+     - The power bench with the synthesised logic is the longest run, and the whole run is up to 175 core-minutes.
+     - minor
+     - The logic's clock is gated outside a conversion and the ripple phases are separate short decks.
+     - the CI wall time in the README and the power bench's run time.
+   * - SR-1
+     - The supply impedance was not defined. With 10 ohm and 1 nF of decoupling VDD moves only 3.6 mV of a 20 mV ripple edge before the sample, and a circuit that should fail the ripple row passes.
+     - serious
+     - Every bench feeds VDD through 1 ohm and 1 nH with no decoupling.
+     - row ripple_pin_step of the project's configuration (the VDD pin must move at least 19 mV within 1 ns of every placed edge).
+
+Changes to the plan
+-------------------
+
+The plan was changed in the places below while the first whole circuit was brought up.
+No limit was eased by any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failing case
+     - change
+     - covered by
+   * - After a conversion the sample-and-hold went back to track only at DONE. Its amplifier then slewed from the held level back to VCM for about 100 ns and pulled the integrator's reset level 3.5 mV low at the next START (shot10, ss_1p14V_0C).
+     - HOLD falls one cycle after SAMPLE, so the sample-and-hold settles during the conversion. CLR and INT_RST fall one cycle after DONE as before.
+     - shot10 (ramp_start_spread_lsb), the logic testbench.
+   * - ngspice cannot restart the co-simulated logic after a reset, so the ripple bench could not run its placed shots as separate transients in one deck.
+     - The ripple bench runs a clean shot and ten placed shots in one transient, 400 ns apart. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
+     - rows ripple_shift and ripple_placement, benches/ripple_wave.spice and its generator scripts/ripple_wave.py.
+   * - The power bench with two shots, 1 nH in the supply and the default tolerance ran for more than 20 core-minutes without finishing.
+     - The power bench averages one 1 us period that starts with a 20 ns shot and feeds VDD through 1 ohm without the 1 nH, which changes no average. It then took 12.6 core-minutes at tt (a direct ngspice run of the deck). A relative tolerance of 1e-3 failed with a time step too small during power-up.
+     - row power.
+   * - No operating point exists for a circuit with latches whose logic inputs are unknown, and the bench reference takes 300 ns to charge the 1 pF across IREF.
+     - Every whole-chip bench powers up from zero in 10 ns, with IREF and the bias nodes started near their level.
+     - benches/fixture.spice, the first shot of every bench.

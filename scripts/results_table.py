@@ -1,0 +1,60 @@
+"""Prints the README's table of results from a signoff run: each row's worst corner and verdict."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.transfer import worst
+
+LIMITS = "signoff/brevflight.limits.toml"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="the run's folder, such as build/signoff/brevflight")
+    parser.add_argument("--command", default="make check")
+    args = parser.parse_args()
+
+    rows = tomllib.loads(Path(LIMITS).read_text())["spec"]
+    project = tomllib.loads(Path("signoff/brevflight.toml").read_text()).get("spec", [])
+    verdicts = {}
+    for line in (Path(args.run) / "spec" / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 8:
+            verdicts[cells[0]] = cells[-1]
+    values = {}
+    with open(Path(args.run) / "spec" / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append(record)
+
+    print(f"From `{args.command}` ({Path(args.run) / 'spec'}), every figure on the schematic netlists.")
+    print("The corner is where the row has the least margin. A row with no figure was not built yet.")
+    print()
+    print("| row | limit | worst | corner | signoff's verdict |")
+    print("| --- | --- | --- | --- | --- |")
+    for row in rows + project:
+        limit = " to ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most"))
+                            if key in row)
+        if row.get("stretch"):
+            limit += " (stretch)"
+        unit = row.get("unit", "")
+        found = values.get(row["name"], [])
+        numbers = {}
+        for record in found:
+            try:
+                numbers[record["where"]] = float(record["value"])
+            except ValueError:
+                pass
+        verdict = verdicts.get(row.get("about", ""), "not in the run's table")
+        if not numbers:
+            print(f"| {row['name']} | {limit} {unit} | none | | {verdict} |")
+            continue
+        corner, value = worst(numbers, limit_min=row.get("min"), limit_max=row.get("max"))
+        print(f"| {row['name']} | {limit} {unit} | {value:g} | {corner} | {verdict} |")
+
+
+if __name__ == "__main__":
+    main()
