@@ -89,14 +89,19 @@ foreach place start start hold hold sample sample msb msb middle middle
   end
 
 * PIN STEP WITHIN 1 NS OF THE EDGE
-  let before_from = tedge - 1n
-  let after_from = tedge + 0.5n
+* The pin rings with the chip's own capacitance on the 1 nH, so the step is its largest
+* move from the level before the edge within 1 ns.
   let after_to = tedge + 1n
   unlet pin_before
-  unlet pin_after
-  meas tran pin_before avg v(vdd) from=$&before_from to=$&tedge
-  meas tran pin_after avg v(vdd) from=$&after_from to=$&after_to
-  let step = abs(pin_after - pin_before)
+  unlet pin_high
+  unlet pin_low
+  meas tran pin_before find v(vdd) at=$&tedge
+  meas tran pin_high max v(vdd) from=$&tedge to=$&after_to
+  meas tran pin_low min v(vdd) from=$&tedge to=$&after_to
+  let step = abs(pin_high - pin_before)
+  if polarity < 0
+    let step = abs(pin_before - pin_low)
+  end
   if step < step_smallest
     let step_smallest = step
   end

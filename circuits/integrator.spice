@@ -7,7 +7,7 @@ Xfeedback SUM OUT INT_RST STARTED VDD VSS integrator_feedback
 .subckt integrator_feedback SUM OUT INT_RST STARTED VDD VSS
 
 * FEEDBACK CAPACITOR
-XCint SUM OUT cap_cmim w=30.18u l=30.18u   $ 1.37 pF, trimmed from the chain at tt for 27.5 codes/ns with the 19.2 uA sink
+XCint SUM OUT cap_cmim w=30.44u l=30.44u   $ 1.39 pF, trimmed for 27.5 codes/ns at tt with the 19.55 uA sink
 
 * RESET SWITCH
 XMreset OUT reset SUM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ about 3 kohm at VCM, 0.2 fC injected

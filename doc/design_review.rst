@@ -96,7 +96,7 @@ No limit was eased by any of them.
      - HOLD falls one cycle after SAMPLE, so the sample-and-hold settles during the conversion. CLR and INT_RST fall one cycle after DONE as before.
      - shot10 (ramp_start_spread_lsb), the logic testbench.
    * - ngspice cannot restart the co-simulated logic after a reset, so the ripple bench could not run its placed shots as separate transients in one deck.
-     - The ripple bench runs a clean shot and ten placed shots in one transient, 400 ns apart. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
+     - The ripple bench runs a warm-up shot, a clean shot and ten placed shots in one transient, 400 ns apart. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
      - rows ripple_shift and ripple_placement, benches/ripple_wave.spice and its generator scripts/ripple_wave.py.
    * - The power bench with two shots, 1 nH in the supply and the default tolerance ran for more than 20 core-minutes without finishing.
      - The power bench averages one 1 us period that starts with a 20 ns shot and feeds VDD through 1 ohm without the 1 nH, which changes no average. It then took 12.6 core-minutes at tt (a direct ngspice run of the deck). A relative tolerance of 1e-3 failed with a time step too small during power-up.
@@ -104,3 +104,13 @@ No limit was eased by any of them.
    * - No operating point exists for a circuit with latches whose logic inputs are unknown, and the bench reference takes 300 ns to charge the 1 pF across IREF.
      - Every whole-chip bench powers up from zero in 10 ns, with IREF and the bias nodes started near their level.
      - benches/fixture.spice, the first shot of every bench.
+
+Open findings
+-------------
+
+These were seen in the runs of the first whole circuit and are not resolved yet.
+
+- The first conversion after power-up reads 6 LSB above the later ones at tt_1p20V_27C (a development run of the ripple deck with no ripple). The integrator starts every shot at the same level, so the cause lies in the sample-and-hold or the SAR ADC. The ripple bench takes its reference from the second shot.
+- The held voltage is still settling at the end of the DAC's two sampling cycles (shot10 prints hold_settle_lsb). The error scales with the step, so it moves the slope and not the linearity, but it misses the 0.5 LSB that DR-8 asks for.
+- The OTA's open-loop gain is about 55 dB over the output range, below the 60 dB of the plan's linearity budget, and its tail PMOS is slightly out of saturation at ss_1p14V_0C. The chain's fit error stays within the rows.
+- The rms time noise estimate is about 41 ps against the 40 ps stretch row, with the comparator the largest term.

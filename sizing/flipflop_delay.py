@@ -2,12 +2,8 @@
 """Clock-to-output delay of the gating flip-flop, START and STOP alike, at three corners."""
 
 import os
-import re
-import shutil
-import subprocess
-import sys
 
-from inverter_delay import BUILD, CORNERS, KIT, ROOT
+from corner_runs import ROOT, run_corners, write_table
 
 GATING = os.path.join(ROOT, "circuits", "gating.spice")
 
@@ -30,25 +26,9 @@ def netlist(library, vdd, temp):
 
 
 def main():
-    os.makedirs(BUILD, exist_ok=True)
-    shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), BUILD)
-    rows = []
-    for name, library, vdd, temp in CORNERS:
-        deck = f"flipflop_{name}.sp"
-        with open(os.path.join(BUILD, deck), "w") as handle:
-            handle.write(netlist(library, vdd, temp))
-        result = subprocess.run(["ngspice", "-b", deck], cwd=BUILD, capture_output=True,
-                                text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-        if result.returncode != 0:
-            sys.exit(f"ngspice failed on {deck}:\n{result.stderr[-2000:]}")
-        found = re.findall(r"^tcq = (\S+)$", result.stdout, re.M)
-        if len(found) != 1:
-            sys.exit(f"{name}: clock-to-output measure missing")
-        rows.append(f"{name},{vdd},{temp},{float(found[0]) * 1e12:.1f}")
-    path = os.path.join(BUILD, "flipflop_delay.csv")
-    with open(path, "w") as handle:
-        handle.write("corner,vdd,temp_c,clock_to_q_ps\n" + "\n".join(rows) + "\n")
-    print(f"wrote {path}")
+    rows = [f"{name},{vdd},{temp},{values['tcq'] * 1e12:.1f}"
+            for name, vdd, temp, values in run_corners("flipflop", netlist, ["tcq"])]
+    write_table("flipflop_delay.csv", "corner,vdd,temp_c,clock_to_q_ps", rows)
 
 
 if __name__ == "__main__":

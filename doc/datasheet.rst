@@ -1,0 +1,80 @@
+brevflight datasheet
+====================
+
+brevflight converts the interval between a START edge and the first STOP edge after it into a 10-bit code at 28 codes/ns over 2 to 30 ns.
+A 20 uA current, mirrored 1:2 from the 10 uA bench reference, is steered into an integrator for exactly the interval.
+A flip-around sample-and-hold keeps the integrator's output while the integrator resets, and a 10-bit SAR ADC with a binary cmim DAC converts it against VREFN and VREFP.
+The code is (V_held - VREFN)/0.5 mV, so it starts near 14 codes (the integrator's reset level, VCM plus offsets) and rises by about 27.5 codes/ns at tt.
+The figures below are from schematic netlists with estimated wire loads. The core is not drawn yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.26 V
+     - one supply for the analog blocks and the logic
+   * - IREF
+     - in
+     - 10 uA into the pin
+     - bias reference, about 0.51 V at the pin
+   * - VCM, VREFN, VREFP
+     - in
+     - 0.35 V, 0.343 V, 0.855 V
+     - amplifier common mode and ADC references, full scale 0.512 V
+   * - START
+     - in
+     - logic, pulses of 4 ns or more
+     - laser START
+   * - FE_OUT
+     - in
+     - 0.3 to 0.95 V pulses
+     - front-end output, STOP by the Schmitt discriminator
+   * - STOP_EXT, EXT_SEL
+     - in
+     - logic
+     - external STOP from the tester, selected while EXT_SEL is high (change it only while idle)
+   * - CLK, RST_N
+     - in
+     - logic, 50 MHz
+     - sequencer clock, asynchronous reset (low holds the gating and the integrator cleared)
+   * - CODE[9:0], DONE
+     - out
+     - logic
+     - result, valid from DONE rising until the next conversion ends
+   * - NORET
+     - out
+     - logic
+     - no STOP came before HOLD, the code saturates near 1023
+   * - OVERRUN
+     - out
+     - logic
+     - a START arrived while a conversion was busy
+
+Sequence
+--------
+
+The START flip-flop of the gating opens the integrator's reset at once, and the window opens after an equal delay on the START and STOP paths.
+The logic synchronises STARTED, raises HOLD 60 to 80 ns after START, and raises CLR and INT_RST one cycle later.
+The DAC samples the held voltage for two cycles, HOLD falls one cycle after that, and ten decisions follow, MSB first.
+DONE rises about 315 ns after START and CLR falls one cycle later, so shots can follow every 400 ns.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Test procedure
+--------------
+
+- Apply VDD, the references and IREF, hold RST_N low for at least 100 ns, then release it with CLK running.
+- For the transfer curve, set EXT_SEL high and send START and STOP_EXT pairs 2, 5, 10, 20 and 30 ns apart, 4 ns wide, at least 400 ns apart. Read CODE after each DONE and fit a line through the codes.
+- For the discriminator path, set EXT_SEL low while idle and drive FE_OUT with 0.3 to 0.95 V pulses through 50 ohm. The 10 ns code must lie within 6 LSB of the STOP_EXT code.
+- A shot without STOP must raise NORET, and a second START during a conversion must raise OVERRUN.
