@@ -1,8 +1,8 @@
 * REFERENCES AND BIAS
 * The supply and references ramp up from zero in the first 10 ns, because the latches
 * give the operating point more than one solution and ngspice's DC search fails on them.
-* IREF is on from the start and the bias nodes start near their level, so the 1 pF across
-* IREF does not hold the sink current low for the first 300 ns.
+* IREF is on from the start and the bias nodes start at their tt level, so the first shot at
+* 300 ns finds the sink settled at every corner.
 Vvcm vcm_src 0 pwl(0 0 10n 0.35)
 Rvcm vcm_src vcm 10
 Vvrefp vrefp_src 0 pwl(0 0 10n 0.855)
@@ -10,14 +10,14 @@ Rvrefp vrefp_src vrefp 10
 Vvrefn vrefn_src 0 pwl(0 0 10n 0.343)
 Rvrefn vrefn_src vrefn 10
 Iref 0 iref 10u
-.ic v(iref)=0.51 v(xdut.nbias)=0.51 v(xdut.xgating.ngate)=0.51
+.ic v(iref)=0.43 v(xdut.nbias)=0.43 v(xdut.xgating.ngate)=0.43
 Riref iref 0 10meg
 Ciref iref 0 1p
 
 * CLOCK AND RESET, 50 OHM AND 200 PS EDGES
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 100n 0 100.2n {vdd})
+Vrst rst_src 0 pwl(0 0 250n 0 250.2n {vdd})
 Rrst rst_src rst_n 50
 Rstart start_src start 50
 Rsel sel_src ext_sel 50

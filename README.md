@@ -21,6 +21,12 @@ It is transistor-level IP on IHP SG13G2 with 1.2 V sg13_lv devices, for a supply
 
 RESULTS_TABLE
 
+Not built yet, and listed in signoff/pending: the real-number model, the logic's command bench in the sign-off run, the OpenROAD flow of the logic, and the drawn core.
+Every figure above is from schematic netlists with estimated wire loads, including fit_error_tt and droop, which the specification holds on the extracted core.
+The transfer curve at the three corners is in doc/transfer.png (scripts/plot_transfer.py over the same run).
+
+CI_TIME
+
 ## Running it
 
 The kit (IHP SG13G2 under `PDK_ROOT`), ngspice 45, Icarus Verilog, Yosys and `signoff` must be on the machine.
