@@ -20,6 +20,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="folder with chain/CORNER/run.log, as signoff run leaves it")
     parser.add_argument("png")
+    parser.add_argument("--label", default="signoff run signoff/brevflight.toml",
+                        help="the run that made the logs, for the title")
     args = parser.parse_args()
 
     figure, (codes_axis, error_axis) = plt.subplots(1, 2, figsize=(8, 3.2))
@@ -40,7 +42,7 @@ def main():
     error_axis.set_xlabel("interval (ns)")
     error_axis.set_ylabel("distance from fit (LSB)")
     error_axis.grid(alpha=0.3)
-    figure.suptitle("chain bench, schematic, signoff run", fontsize=9)
+    figure.suptitle(f"chain bench, schematic netlists, {args.label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.png, dpi=90)
 
