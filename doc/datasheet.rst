@@ -69,7 +69,141 @@ DONE rises about 315 ns after START and CLR falls one cycle later, so shots can 
 Results
 -------
 
-RESULTS_TABLE
+From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone), every figure on the schematic netlists. The corner is where the row has the least margin. A row with no figure was not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - corner
+     - signoff's verdict
+   * - function_tt
+     - at least 200, at most 500 code
+     - 292
+     - tt_1p20V_27C
+     - met on the schematic
+   * - function
+     - at least 200, at most 500 code
+     - 263
+     - ss_1p14V_0C
+     - met on the schematic
+   * - monotonic
+     - at least 1
+     - 1
+     - tt_1p20V_27C
+     - met on the schematic
+   * - fit_error_tt
+     - at most 3 LSB
+     - 0.306
+     - tt_1p20V_27C
+     - met on the schematic
+   * - fit_error
+     - at most 6 LSB
+     - 1.053
+     - ss_1p14V_0C
+     - met on the schematic
+   * - slope
+     - at least 23.8, at most 32.2 codes/ns
+     - 24.9255
+     - ss_1p14V_0C
+     - met on the schematic
+   * - code_min
+     - at least 16 code
+     - 64
+     - ss_1p14V_0C
+     - met on the schematic
+   * - code_max
+     - at most 1007 code
+     - 941
+     - ff_1p26V_70C
+     - met on the schematic
+   * - code_min_mismatch
+     - at least 16 code
+     - 47.3837
+     - ss_1p14V_0C, 3sigma of 10 samples
+     - met on the schematic
+   * - code_max_mismatch
+     - at most 1007 code
+     - 978.043
+     - ff_1p26V_70C, 3sigma of 10 samples
+     - met on the schematic
+   * - ripple_shift
+     - at most 4 LSB
+     - 5
+     - ff_1p26V_70C
+     - missed on the schematic
+   * - droop
+     - at most 0.7 mV
+     - 0.0384
+     - ff_1p26V_70C
+     - met on the schematic
+   * - ext_stop
+     - at most 6 LSB
+     - 2
+     - tt_1p20V_27C
+     - met on the schematic
+   * - power
+     - at most 1 mW
+     - 0.418663
+     - tt_1p20V_27C
+     - met on the schematic
+   * - stability_integrator
+     - at least 60 deg
+     - 96.5394
+     - ff_1p26V_70C
+     - met on the schematic
+   * - stability_hold
+     - at least 60 deg
+     - 65.6885
+     - ff_1p26V_70C
+     - met on the schematic
+   * - model_agreement
+     - at most 2 LSB
+     - none
+     -  
+     - not measured
+   * - model_inl
+     - at most 1.5 (stretch) LSB
+     - none
+     -  
+     - not measured (stretch)
+   * - time_noise
+     - at most 40 (stretch) ps
+     - 39.8324
+     - tt_1p20V_27C
+     - met on the schematic (stretch)
+   * - logic_bench
+     - at most 0 count
+     - none
+     -  
+     - not measured
+   * - flow_setup_slack
+     - at least 0 ns
+     - none
+     -  
+     - not measured
+   * - flow_hold_slack
+     - at least 0 ns
+     - none
+     -  
+     - not measured
+   * - flow_violations
+     - at most 0 count
+     - none
+     -  
+     - not measured
+   * - ripple_pin_step
+     - at least 19 mV
+     - 16.241
+     - ss_1p14V_0C
+     - missed on the schematic
+   * - ripple_placement
+     - at most 0.5 ns
+     - 0.13
+     - ss_1p14V_0C
+     - met on the schematic
 
 Test procedure
 --------------

@@ -47,7 +47,7 @@ Findings on the plan
      - Shots 1.05 us apart put ripple edges at two offsets only.
      - serious
      - Ripple edges of each polarity are placed at five points of the sequence, each in a short transient of its own, with START on a CLK edge.
-     - row ripple_shift, worst of ten placed shots against a clean one.
+     - row ripple_shift, worst of ten placed shots against a clean one (5 LSB at ff, on the pending list), and row ripple_placement.
    * - DR-7
      - Ten mismatch samples reach only about 1.5 sigma.
      - serious
@@ -71,8 +71,8 @@ Findings on the plan
    * - DR-11
      - The power bench with the synthesised logic is the longest run, and the whole run is up to 175 core-minutes.
      - minor
-     - The logic's clock is gated outside a conversion and the ripple phases are separate short decks.
-     - the CI wall time in the README and the power bench's run time.
+     - The logic's clock is gated outside a conversion. The ripple phases run as shots of one transient (see the changes below).
+     - the CI wall time in the README (1774 s for ``bash .ci/run`` on 8 cores) and the power bench's run time (about 13 core-minutes at tt).
    * - SR-1
      - The supply impedance was not defined. With 10 ohm and 1 nF of decoupling VDD moves only 3.6 mV of a 20 mV ripple edge before the sample, and a circuit that should fail the ripple row passes.
      - serious
@@ -96,7 +96,7 @@ No limit was eased by any of them.
      - HOLD falls one cycle after SAMPLE, so the sample-and-hold settles during the conversion. CLR and INT_RST fall one cycle after DONE as before.
      - shot10 (ramp_start_spread_lsb), the logic testbench.
    * - ngspice cannot restart the co-simulated logic after a reset, so the ripple bench could not run its placed shots as separate transients in one deck.
-     - The ripple bench runs a warm-up shot, a clean shot and ten placed shots in one transient, 400 ns apart. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
+     - The ripple bench runs a warm-up shot, a clean shot and ten placed shots in one transient, 400 ns apart, each START on a rising CLK edge. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
      - rows ripple_shift and ripple_placement, benches/ripple_wave.spice and its generator scripts/ripple_wave.py.
    * - The power bench with two shots, 1 nH in the supply and the default tolerance ran for more than 20 core-minutes without finishing.
      - The power bench averages one 1 us period that starts with a 20 ns shot and feeds VDD through 1 ohm without the 1 nH, which changes no average. It then took 12.6 core-minutes at tt (a direct ngspice run of the deck). A relative tolerance of 1e-3 failed with a time step too small during power-up.
@@ -110,7 +110,8 @@ Open findings
 
 These were seen in the runs of the first whole circuit and are not resolved yet.
 
-- The first conversion after power-up reads 6 LSB above the later ones at tt_1p20V_27C (a development run of the ripple deck with no ripple). The integrator starts every shot at the same level, so the cause lies in the sample-and-hold or the SAR ADC. The ripple bench takes its reference from the second shot.
+- A ripple edge 2 ns before the DAC stops sampling moves the 20 ns code by 5 LSB at ff_1p26V_70C, against the 4 LSB of ripple_shift (4 at tt, 3 at ss). The other placed edges move it by 1 LSB or less, so the supply reaches the sampled voltage during the DAC's sampling. The path is not found yet.
+- At ss_1p14V_0C one placed edge moves the VDD pin only 16.2 mV within 1 ns, against the 19 mV of ripple_pin_step. This was not analysed yet.
 - The held voltage is still settling at the end of the DAC's two sampling cycles (shot10 prints hold_settle_lsb). The error scales with the step, so it moves the slope and not the linearity, but it misses the 0.5 LSB that DR-8 asks for.
 - The OTA's open-loop gain is about 55 dB over the output range, below the 60 dB of the plan's linearity budget, and its tail PMOS is slightly out of saturation at ss_1p14V_0C. The chain's fit error stays within the rows.
 - The rms time noise estimate is about 41 ps against the 40 ps stretch row, with the comparator the largest term.

@@ -36,16 +36,17 @@ def main():
     print("| row | limit | worst | corner | signoff's verdict |")
     print("| --- | --- | --- | --- | --- |")
     for row in rows + project:
-        limit = " to ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most"))
+        limit = ", ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most"))
                             if key in row)
         if row.get("stretch"):
             limit += " (stretch)"
         unit = row.get("unit", "")
         found = values.get(row["name"], [])
+        # a mismatch row gives two values at one place (mean less and plus three sigma)
         numbers = {}
-        for record in found:
+        for count, record in enumerate(found):
             try:
-                numbers[record["where"]] = float(record["value"])
+                numbers[f"{record['where']}\t{count}"] = float(record["value"])
             except ValueError:
                 pass
         verdict = verdicts.get(row.get("about", ""), "not in the run's table")
@@ -53,6 +54,7 @@ def main():
             print(f"| {row['name']} | {limit} {unit} | none | | {verdict} |")
             continue
         corner, value = worst(numbers, limit_min=row.get("min"), limit_max=row.get("max"))
+        corner = corner.split("\t")[0]
         print(f"| {row['name']} | {limit} {unit} | {value:g} | {corner} | {verdict} |")
 
 
