@@ -48,7 +48,7 @@ def main():
             try:
                 numbers[f"{record['where']}\t{count}"] = float(record["value"])
             except ValueError:
-                pass
+                sys.exit(f"{row['name']}: garbled value {record['value']!r} at {record['where']}")
         verdict = verdicts.get(row.get("about", ""), "not in the run's table")
         if not numbers:
             print(f"| {row['name']} | {limit} {unit} | none | | {verdict} |")

@@ -1,0 +1,55 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADER = "row,where,value,unit,netlist\n"
+TABLE = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def run(tmp_path, values):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text(HEADER + values)
+    (spec / "table.md").write_text(TABLE)
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "results_table.py"), str(tmp_path)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def row_line(output, name):
+    return next(line for line in output.splitlines() if line.startswith(f"| {name} |"))
+
+
+def place_values(tmp_path, name, row, unit, pairs):
+    case = tmp_path / name
+    case.mkdir()
+    return run(case, "".join(f'{row},"{place}",{value},{unit},schematic\n' for place, value in pairs))
+
+
+def test_lowest_value_against_a_minimum_in_both_orders(tmp_path):
+    # a mismatch row gives two values at one place
+    pairs = [("ss, 3sigma of 10 samples", 47.4), ("ss, 3sigma of 10 samples", 81.8)]
+    for name, order in (("forward", pairs), ("reverse", pairs[::-1])):
+        result = place_values(tmp_path, name, "code_min_mismatch", "code", order)
+        assert result.returncode == 0, result.stderr
+        assert "| 47.4 | ss, 3sigma of 10 samples |" in row_line(result.stdout, "code_min_mismatch")
+
+
+def test_highest_value_against_a_maximum_in_both_orders(tmp_path):
+    pairs = [("tt_1p20V_27C", 843), ("ff_1p26V_70C", 941)]
+    for name, order in (("forward", pairs), ("reverse", pairs[::-1])):
+        result = place_values(tmp_path, name, "code_max", "code", order)
+        assert result.returncode == 0, result.stderr
+        assert "| 941 | ff_1p26V_70C |" in row_line(result.stdout, "code_max")
+
+
+def test_missing_run_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "results_table.py"), str(tmp_path / "none")],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+
+
+def test_garbled_value_fails(tmp_path):
+    result = place_values(tmp_path, "garbled", "code_max", "code", [("ff_1p26V_70C", "9x41")])
+    assert result.returncode != 0
+    assert "garbled" in result.stderr
