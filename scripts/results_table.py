@@ -46,15 +46,14 @@ def main():
         numbers = {}
         for count, record in enumerate(found):
             try:
-                numbers[f"{record['where']}\t{count}"] = float(record["value"])
+                numbers[(record["where"], count)] = float(record["value"])
             except ValueError:
                 sys.exit(f"{row['name']}: garbled value {record['value']!r} at {record['where']}")
         verdict = verdicts.get(row.get("about", ""), "not in the run's table")
         if not numbers:
             print(f"| {row['name']} | {limit} {unit} | none | | {verdict} |")
             continue
-        corner, value = worst(numbers, limit_min=row.get("min"), limit_max=row.get("max"))
-        corner = corner.split("\t")[0]
+        (corner, _), value = worst(numbers, limit_min=row.get("min"), limit_max=row.get("max"))
         print(f"| {row['name']} | {limit} {unit} | {value:g} | {corner} | {verdict} |")
 
 

@@ -15,10 +15,15 @@ BUILD = os.path.join(ROOT, "build", "sizing")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 
 
-def run_corners(prefix, netlist, names):
-    """Figures named in names, for each corner, from the deck that netlist(library, vdd, temp) writes."""
+def prepare_build():
+    """The build folder, with the kit's .spiceinit beside the decks."""
     os.makedirs(BUILD, exist_ok=True)
     shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), BUILD)
+
+
+def run_corners(prefix, netlist, names):
+    """Figures named in names, for each corner, from the deck that netlist(library, vdd, temp) writes."""
+    prepare_build()
     results = []
     for name, library, vdd, temp in CORNERS:
         deck = f"{prefix}_{name}.sp"

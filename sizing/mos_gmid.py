@@ -2,11 +2,12 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, 27 C, from ngspice DC sweeps."""
 
 import os
-import shutil
 import subprocess
 import sys
 
 import numpy as np
+
+from corner_runs import BUILD, prepare_build
 
 LENGTHS_UM = [0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0]
 DRAIN_VOLTAGES = [0.3, 0.6]
@@ -14,9 +15,6 @@ WIDTH_UM = 1.0
 QUANTITIES = ["ids", "gm", "gds", "fug"]
 COLUMNS = ["l_um", "vgs", "vds", "id_per_w", "gm_id", "gm_gds", "ft_hz"]
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BUILD = os.path.join(ROOT, "build", "sizing")
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 
 
 def netlist(device, vds):
@@ -59,8 +57,7 @@ def sweep(device, vds):
 
 
 def main():
-    os.makedirs(BUILD, exist_ok=True)
-    shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), BUILD)
+    prepare_build()
     for device in ["nmos", "pmos"]:
         table = np.vstack([sweep(device, vds) for vds in DRAIN_VOLTAGES])
         for name, column in zip(COLUMNS, table.T):

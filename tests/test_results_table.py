@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = "row,where,value,unit,netlist\n"
 TABLE = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -26,21 +28,17 @@ def place_values(tmp_path, name, row, unit, pairs):
     return run(case, "".join(f'{row},"{place}",{value},{unit},schematic\n' for place, value in pairs))
 
 
-def test_lowest_value_against_a_minimum_in_both_orders(tmp_path):
-    # a mismatch row gives two values at one place
-    pairs = [("ss, 3sigma of 10 samples", 47.4), ("ss, 3sigma of 10 samples", 81.8)]
+# a mismatch row gives two values at one place
+@pytest.mark.parametrize("row, pairs, expected", [
+    ("code_min_mismatch", [("ss, 3sigma of 10 samples", 47.4), ("ss, 3sigma of 10 samples", 81.8)],
+     "| 47.4 | ss, 3sigma of 10 samples |"),
+    ("code_max", [("tt_1p20V_27C", 843), ("ff_1p26V_70C", 941)], "| 941 | ff_1p26V_70C |"),
+])
+def test_worst_value_in_both_orders(tmp_path, row, pairs, expected):
     for name, order in (("forward", pairs), ("reverse", pairs[::-1])):
-        result = place_values(tmp_path, name, "code_min_mismatch", "code", order)
+        result = place_values(tmp_path, name, row, "code", order)
         assert result.returncode == 0, result.stderr
-        assert "| 47.4 | ss, 3sigma of 10 samples |" in row_line(result.stdout, "code_min_mismatch")
-
-
-def test_highest_value_against_a_maximum_in_both_orders(tmp_path):
-    pairs = [("tt_1p20V_27C", 843), ("ff_1p26V_70C", 941)]
-    for name, order in (("forward", pairs), ("reverse", pairs[::-1])):
-        result = place_values(tmp_path, name, "code_max", "code", order)
-        assert result.returncode == 0, result.stderr
-        assert "| 941 | ff_1p26V_70C |" in row_line(result.stdout, "code_max")
+        assert expected in row_line(result.stdout, row)
 
 
 def test_missing_run_fails(tmp_path):
