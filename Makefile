@@ -8,7 +8,7 @@ RTL := rtl/brevflight_ctrl.sv
 VVP := build/rtl/brevflight_ctrl.vvp
 GATES := build/synth/brevflight_ctrl.spice
 
-.PHONY: all rtl synth sizing test pytest logic shot signoff check clean
+.PHONY: all rtl synth sizing test pytest logic shot signoff check sweep crossings clean
 
 all: sizing rtl synth
 
@@ -57,6 +57,20 @@ signoff: all
 	@cat signoff/pending
 
 check: test signoff
+
+# LONGER RUNS, OUTSIDE CI
+CROSSING_CORNERS := ss_1p14V_70C ff_1p14V_70C ff_1p26V_0C ss_1p14V_0C_bcs ff_1p26V_70C_wcs
+CROSSING_BENCHES := stab_int stab_hold droop ota_op comp_block dac_block history shot10
+
+sweep: all
+	$(PYTHON) scripts/sweep.py --jobs $(JOBS)
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/extended/crossings.toml $$0 --corner $$1 \
+	        --out build/crossings/runs/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	grep -H " = " build/crossings/*.log > build/crossings/summary.txt
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 chain: intervals of 2, 5, 10, 20 and 30 ns through the whole converter
 .include circuits/brevflight.spice
+.include circuits/t2v_core.spice
 .include circuits/integrator.spice
 .include circuits/sample_hold.spice
 .include circuits/brevflight_ctrl_cosim.spice
@@ -17,7 +18,7 @@ Vext ext_src 0 0
 
 .tran 1n 2300n
 .save v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.sum) v(xdut.held) v(xdut.hold)
++ v(xdut.xcore.sum) v(xdut.held) v(xdut.hold)
 
 .control
 run
@@ -40,7 +41,7 @@ foreach interval 2 5 10 20 30
   let ramp_from = tstart + 1n
   let ramp_to = tstart + $interval * 1n
   unlet sum_min
-  meas tran sum_min min v(xdut.sum) from=$&ramp_from to=$&ramp_to
+  meas tran sum_min min v(xdut.xcore.sum) from=$&ramp_from to=$&ramp_to
   if sum_min < sum_lowest
     let sum_lowest = sum_min
   end

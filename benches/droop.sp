@@ -1,59 +1,81 @@
-sample-and-hold droop over 1 us in hold, driving the DAC, near the top and bottom of the range
+droop: the held voltage of a shot through the core over 1 us of hold, with sar_dac on HELD
+.include circuits/t2v_core.spice
+.include circuits/integrator.spice
 .include circuits/sample_hold.spice
-.param vin=0.85
+.param interval = 30n
+.param start_at = 200n
 
 * SUPPLY AND REFERENCES
-VDD vdd 0 {vdd}
-VSS vss 0 0
-IREF vdd iref 10u
-Rref iref 0 10Meg
-Cref iref 0 1p
-Xbias iref nbias pbias vdd vss bias
-VCM vcmsrc 0 0.35
-Rcm vcmsrc vcm 10
-VREFP refpsrc 0 0.855
-Rrefp refpsrc refp 10
-VREFN refnsrc 0 0.343
-Rrefn refnsrc refn 10
+.include benches/supply.spice
+Vvcm vcm_src 0 pwl(0 0 10n 0.35)
+Rvcm vcm_src vcm 10
+Vvrefp vrefp_src 0 pwl(0 0 10n 0.855)
+Rvrefp vrefp_src vrefp 10
+Vvrefn vrefn_src 0 pwl(0 0 10n 0.343)
+Rvrefn vrefn_src vrefn 10
+Iref 0 iref 10u
+Riref iref 0 10meg
+Ciref iref 0 1p
+.ic v(iref)=0.43 v(xcore.nbias)=0.43
 
-* INPUT, AT THE INTEGRATOR OUTPUT IMPEDANCE
-VIN insrc 0 {vin}
-Rin insrc in 100
+* SEQUENCE OF ONE SHOT, 50 OHM AND 200 PS EDGES
+* HOLD 70 ns after START, INT_RST and CLR one 20 ns cycle later, the DAC samples for two
+* cycles after HOLD, and INT_RST and CLR fall again 340 ns after START as in a conversion.
+* HOLD then stays high for the whole 1 us instead of falling after the sampling.
+Vstart start_src 0 pwl(0 0 {start_at} 0 {start_at + 0.2n} {vdd} {start_at + 4n} {vdd} {start_at + 4.2n} 0)
+Rstart start_src start 50
+Vstop stop_src 0 pwl(0 0 {start_at + interval} 0 {start_at + interval + 0.2n} {vdd} {start_at + interval + 4n} {vdd} {start_at + interval + 4.2n} 0)
+Rstop stop_src stop 50
+Vhold hold_src 0 pwl(0 0 {start_at + 70n} 0 {start_at + 70.2n} {vdd})
+Rhold hold_src hold 50
+Vclr clr_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 {start_at + 90n} 0 {start_at + 90.2n} {vdd} {start_at + 360n} {vdd} {start_at + 360.2n} 0)
+Rclr clr_src clr 50
+Rintrst clr int_rst 50
+Vsample sample_src 0 pwl(0 {vdd} {start_at + 110n} {vdd} {start_at + 110.2n} 0)
+Rsample sample_src sample 50
+Vbits bits_src 0 0
+Rbits bits_src bits 50
 
-* HOLD AT 100 NS
-VHOLD holdsrc 0 pwl(0 0 100n 0 100.2n {vdd})
-Rhold holdsrc hold 50
-
-* SAMPLE-AND-HOLD DRIVING THE DAC
-Xsh in vcm out hold pbias vdd vss sample_hold
-VSAMPLE samplesrc 0 {vdd}
-Rsample samplesrc sample 50
-VBITS bitsrc 0 0
-Rbits bitsrc bits 50
-Xdac out refp refn vcm dactop sample bits bits bits bits bits bits bits bits bits bits vdd vss sar_dac
+* CORE WITH THE DAC ON HELD
+Xcore iref start stop clr vcm int_rst hold held started stopped vdd 0 t2v_core
+Xbuf_started started started_l vdd 0 sg13g2_buf_1
+Xbuf_stopped stopped stopped_l vdd 0 sg13g2_buf_1
+Xdac held vrefp vrefn vcm top sample bits bits bits bits bits bits bits bits bits bits vdd 0 sar_dac
+Xcomparator vcm top comp_clk comp_out vdd 0 comparator
+Vcomp_clk comp_clk 0 0
 
 .control
-save out
-let worst = 0
-foreach level 0.85 0.35
-  alterparam vin=$level
+save held
+let worst = -1
+let measured = 0
+foreach interval_ns 30 2
+  alterparam interval = {$interval_ns}n
   reset
-  tran 0.1n 1.2u
-  meas tran held_40n find v(out) at=140n
-  meas tran held_start find v(out) at=200n
-  meas tran held_end find v(out) at=1.2u
-  if held_end > 0
-    let droop = abs(held_end - held_start)*1000
-    let settle = abs(held_40n - held_start)*1000
-    let error = (held_start - $level)*1000
-    echo "droop_mv_$level = $&droop"
-    echo "settle_40ns_mv_$level = $&settle"
-    echo "hold_error_mv_$level = $&error"
-    if droop > worst
-      let worst = droop
+  tran 0.2n 1.45u
+
+* 1 US FROM THE END OF THE HOLD SETTLING, 20 NS AFTER THE DAC STOPS SAMPLING
+  let held_start = -1
+  let held_end = -1
+  meas tran held_start find v(held) at=330n
+  meas tran held_end find v(held) at=1330n
+  if held_start > 0.3
+    if held_end > 0.3
+      let droop = abs(held_end - held_start) * 1000
+      echo "held_{$interval_ns}ns_v = $&held_start"
+      echo "droop_mv_{$interval_ns}ns = $&droop"
+      let measured = measured + 1
+      if droop > worst
+        let worst = droop
+      end
     end
   end
 end
-echo "droop_mv = $&worst"
+
+* A LEVEL THAT COULD NOT BE MEASURED LEAVES droop_mv UNPRINTED, SO THE ROW FAILS
+if measured eq 2
+  echo "droop_mv = $&worst"
+else
+  echo "droop: $&measured of 2 held levels measured"
+end
 .endc
 .end

@@ -10,7 +10,7 @@ Rvrefp vrefp_src vrefp 10
 Vvrefn vrefn_src 0 pwl(0 0 10n 0.343)
 Rvrefn vrefn_src vrefn 10
 Iref 0 iref 10u
-.ic v(iref)=0.43 v(xdut.nbias)=0.43 v(xdut.xgating.ngate)=0.43
+.ic v(iref)=0.43 v(xdut.xcore.nbias)=0.43
 Riref iref 0 10meg
 Ciref iref 0 1p
 

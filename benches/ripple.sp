@@ -1,5 +1,6 @@
 ripple: 20 ns shots under a 20 mVpp, 5 MHz square ripple on VDD, with an edge placed on the sequence
 .include circuits/brevflight.spice
+.include circuits/t2v_core.spice
 .include circuits/integrator.spice
 .include circuits/sample_hold.spice
 .include circuits/brevflight_ctrl_cosim.spice
@@ -101,6 +102,12 @@ foreach place start start hold hold sample sample msb msb middle middle
   let step = abs(pin_high - pin_before)
   if polarity < 0
     let step = abs(pin_before - pin_low)
+  end
+  let step_mv = step * 1000
+  if polarity > 0
+    echo "pin_step_{$place}_rise_mv = $&step_mv"
+  else
+    echo "pin_step_{$place}_fall_mv = $&step_mv"
   end
   if step < step_smallest
     let step_smallest = step

@@ -1,5 +1,6 @@
 shot10: a shot without STOP, then 10 ns by discriminator and 10 ns by STOP_EXT
 .include circuits/brevflight.spice
+.include circuits/t2v_core.spice
 .include circuits/integrator.spice
 .include circuits/sample_hold.spice
 .include circuits/brevflight_ctrl_cosim.spice
@@ -15,7 +16,7 @@ Vext ext_src 0 pwl(0 0 1150n 0 1150.2n {vdd} 1154n {vdd} 1154.2n 0)
 
 .tran 1n 1550n
 .save v(vdd) v(done) v(noret) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.ramp) v(xdut.held) v(xdut.sample)
++ v(xdut.xcore.ramp) v(xdut.held) v(xdut.sample)
 
 .control
 run
@@ -45,9 +46,9 @@ let noret_flag = noret_first gt half
 echo "noret_no_stop = $&noret_flag"
 
 * INTEGRATOR AT EACH START
-meas tran ramp_start1 find v(xdut.ramp) at=299.9n
-meas tran ramp_start2 find v(xdut.ramp) at=699.9n
-meas tran ramp_start3 find v(xdut.ramp) at=1139.9n
+meas tran ramp_start1 find v(xdut.xcore.ramp) at=299.9n
+meas tran ramp_start2 find v(xdut.xcore.ramp) at=699.9n
+meas tran ramp_start3 find v(xdut.xcore.ramp) at=1139.9n
 let highest = ramp_start1
 let lowest = ramp_start1
 if ramp_start2 > highest

@@ -1,8 +1,5 @@
 .subckt brevflight VDD VSS IREF VCM VREFP VREFN START STOP_EXT FE_OUT EXT_SEL RST_N CLK CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE NORET OVERRUN
 
-* BIAS
-Xbias IREF nbias pbias VDD VSS bias
-
 * DISCRIMINATORS AND SELECT
 Xschmitt_start START start_s VDD VSS schmitt
 Xschmitt_fe FE_OUT fe_s VDD VSS schmitt
@@ -11,9 +8,7 @@ Xmux_start start_s VSS VSS start_g VDD VSS stop_mux
 Xmux_stop fe_s ext_s EXT_SEL stop_g VDD VSS stop_mux
 
 * TIME TO VOLTAGE
-Xgating start_g stop_g clr nbias sum VCM started stopped VDD VSS gating
-Xintegrator sum VCM ramp int_rst started pbias VDD VSS integrator
-Xhold ramp VCM held hold pbias VDD VSS sample_hold
+Xcore IREF start_g stop_g clr VCM int_rst hold held started stopped VDD VSS t2v_core
 
 * SAR ADC
 Xdac held VREFP VREFN VCM top sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 VDD VSS sar_dac
@@ -55,8 +50,6 @@ Xout_overrun OVERRUN overrun_l VDD VSS sg13g2_buf_4
 * WIRE LOADS, ESTIMATED
 Cw_start_g start_g VSS 5f
 Cw_stop_g stop_g VSS 5f
-Cw_sum sum VSS 5f
-Cw_ramp ramp VSS 10f
 Cw_held held VSS 20f
 Cw_top top VSS 10f
 Cw_started started VSS 10f

@@ -29,10 +29,8 @@ Xdd1 win_b win_c VDD VSS gating_inv_1
 Xdd2 win_c dump VDD VSS gating_inv_2
 
 * SINK, 1:2 FROM THE BIAS DIODE
-XCfilt ngate VSS cap_cmim w=26u l=26u   $ 1 pF, kT/C on the sink gate under 0.5 LSB over a 30 ns window
-XRfilt NBIAS ngate VSS rppd w=0.5u l=4u b=0   $ isolates the filter cap from the diode
-XMsink1 tail ngate VSS VSS sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ same unit as the bias diode, 10 uA
-XMsink2 tail ngate VSS VSS sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMsink1 tail NBIAS VSS VSS sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ same unit as the bias diode, 10 uA
+XMsink2 tail NBIAS VSS VSS sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * STEERING PAIR
 XMsteer SUM steer tail VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ about 1 kohm on, 20 mV drop at 20 uA

@@ -99,7 +99,7 @@ module brevflight_ctrl (
             HOLD    <= 1'b0;
             INT_RST <= 1'b1;
             CLR     <= 1'b1;
-            SAMPLE  <= 1'b0;
+            SAMPLE  <= 1'b1;
             decide  <= 1'b0;
             trial   <= '0;
             B       <= '0;
@@ -116,7 +116,6 @@ module brevflight_ctrl (
                 WAIT: begin
                     busy    <= 1'b1;
                     HOLD    <= 1'b1;
-                    SAMPLE  <= 1'b1;
                     DONE    <= 1'b0;
                     OVERRUN <= 1'b0;
                     state   <= SETTLE;
@@ -152,10 +151,13 @@ module brevflight_ctrl (
                     end
                 end
 
+                // The DAC tracks HELD with its top plate at VCM while idle, so a
+                // sampling never starts from the charge of the previous code.
                 FINISH: begin
                     busy    <= 1'b0;
                     INT_RST <= 1'b0;
                     CLR     <= 1'b0;
+                    SAMPLE  <= 1'b1;
                     B       <= '0;
                     state   <= IDLE;
                 end

@@ -186,8 +186,8 @@ module tb_brevflight_ctrl;
               $sformatf("HOLD %0.2f ns after START, 60 to 80 ns", hold_rise - start_time));
         check(near(int_rst_rise - hold_rise, PERIOD), "INT_RST one cycle after HOLD");
         check(near(clr_rise - hold_rise, PERIOD), "CLR one cycle after HOLD");
-        check(sample_rise == hold_rise, "SAMPLE rises with HOLD");
-        check(near(sample_fall - hold_rise, 2 * PERIOD), "SAMPLE is high for two cycles");
+        check(sample_rise < hold_rise, "SAMPLE already high when HOLD rises");
+        check(near(sample_fall - hold_rise, 2 * PERIOD), "SAMPLE falls two cycles after HOLD");
         check(b_after_sample === 10'b10_0000_0000, "B is 1000000000 after SAMPLE");
         check(cmp_clk_pulses - pulses_before == 10,
               $sformatf("%0d CMP_CLK pulses, 10 expected", cmp_clk_pulses - pulses_before));
@@ -204,6 +204,7 @@ module tb_brevflight_ctrl;
         @(negedge CLR) #0.01;
         check(near(clr_fall - done_rise, PERIOD), "CLR falls one cycle after DONE");
         check(int_rst_fall == clr_fall, "INT_RST falls with CLR");
+        check(sample_rise == clr_fall && SAMPLE === 1'b1, "SAMPLE rises with CLR falling and stays high");
         check(B === 10'd0, "B cleared when idle");
 
         idle_clock_edges = 0;
@@ -218,8 +219,8 @@ module tb_brevflight_ctrl;
               $sformatf("no X or Z output in reset, %s, %b %b %b %b %b %b %b %b %b %b", when,
                         HOLD, INT_RST, CLR, SAMPLE, B, CMP_CLK, CODE, DONE, NORET, OVERRUN));
         check(CLR === 1'b1 && INT_RST === 1'b1, {"CLR and INT_RST high in reset, ", when});
-        check(HOLD === 1'b0 && SAMPLE === 1'b0 && CMP_CLK === 1'b0,
-              {"HOLD, SAMPLE and CMP_CLK low in reset, ", when});
+        check(HOLD === 1'b0 && CMP_CLK === 1'b0, {"HOLD and CMP_CLK low in reset, ", when});
+        check(SAMPLE === 1'b1, {"SAMPLE high in reset, so the DAC tracks, ", when});
         check(B === 10'd0 && CODE === 10'd0 && DONE === 1'b0 && NORET === 1'b0 && OVERRUN === 1'b0,
               {"B, CODE and flags cleared in reset, ", when});
     endtask
