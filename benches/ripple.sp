@@ -90,18 +90,30 @@ foreach place start start hold hold sample sample msb msb middle middle
   end
 
 * PIN STEP WITHIN 1 NS OF THE EDGE
-* The pin rings with the chip's own capacitance on the 1 nH, so the step is its largest
-* move from the level before the edge within 1 ns.
-  let after_to = tedge + 1n
-  unlet pin_before
-  unlet pin_high
-  unlet pin_low
-  meas tran pin_before find v(vdd) at=$&tedge
-  meas tran pin_high max v(vdd) from=$&tedge to=$&after_to
-  meas tran pin_low min v(vdd) from=$&tedge to=$&after_to
-  let step = abs(pin_high - pin_before)
-  if polarity < 0
-    let step = abs(pin_before - pin_low)
+* The chip's own current rings the pin on the 1 nH at every clock edge, and at the msb
+* place that ringing falls on the ripple edge. The step is therefore taken against the
+* clean shot at the same point of its sequence: the largest move, in the edge's own
+* direction and within 1 ns, of the pin less the clean shot's pin.
+  let tclean = tedge - (shot - 2) * 400n
+  unlet pin_at
+  unlet clean_at
+  meas tran pin_at find v(vdd) at=$&tedge
+  meas tran clean_at find v(vdd) at=$&tclean
+  let base = pin_at - clean_at
+  let step = 0
+  let sample = 1
+  while sample <= 20
+    let tpin = tedge + sample * 50p
+    let tref = tclean + sample * 50p
+    unlet pin_k
+    unlet clean_k
+    meas tran pin_k find v(vdd) at=$&tpin
+    meas tran clean_k find v(vdd) at=$&tref
+    let move = polarity * (pin_k - clean_k - base)
+    if move > step
+      let step = move
+    end
+    let sample = sample + 1
   end
   let step_mv = step * 1000
   if polarity > 0

@@ -74,5 +74,12 @@ meas tran held_end find v(xdut.held) at=$&tsample_end
 meas tran held_late find v(xdut.held) at=$&tlate
 let settle = abs(held_end - held_late) / 0.5m
 echo "hold_settle_lsb = $&settle"
+
+* HELD OVER THE LAST 10 NS OF SAMPLING, WHILE THE DAC STILL LOADS IT
+let tlast = tsample_end - 10n
+meas tran held_last_max max v(xdut.held) from=$&tlast to=$&tsample_end
+meas tran held_last_min min v(xdut.held) from=$&tlast to=$&tsample_end
+let sampled_move = (held_last_max - held_last_min) / 0.5m
+echo "held_move_sampling_lsb = $&sampled_move"
 .endc
 .end

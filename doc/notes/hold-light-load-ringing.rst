@@ -1,0 +1,13 @@
+Ringing of the held voltage after the DAC stops sampling
+========================================================
+
+shot10 reads 1.3 to 1.8 LSB of movement on HELD in the 15 ns after SAMPLE falls at ss_1p14V_0C and ff_1p26V_70C.
+A block transient of sample_hold in hold driving sar_dac, with SAMPLE falling 40 ns after HOLD, shows the cause at ss_1p14V_0C with a held level of 0.35 V.
+HELD is settled to 0.01 LSB before SAMPLE falls, then rings at about 330 MHz with 90 LSB peaks once the bottom plates leave HELD, and 1.4 LSB is left 15 ns later.
+
+The nulling resistor (5.3 kohm) places the left-half-plane zero near 60 MHz, where it cancels the output pole with the 2.5 pF of the sampling DAC.
+When the DAC lets go, the load falls to about 0.1 pF, the zero is no longer cancelled, and the hold loop crosses unity far above the pole of the nulling resistor with the second-stage gate.
+stab_hold does not see this, because it opens the loop with the DAC sampling.
+
+A 1.3 kohm resistor removes the ringing (0.34 LSB after 15 ns in the same transient), but the phase margin with the DAC sampling then falls to 45 degrees in stab_hold at ss_1p14V_0C.
+The compensation must hold both loads, so we will size it with the output pole placed by the second-stage transconductance rather than cancelled by the zero, and check the light load in the block transient at every corner.
