@@ -79,6 +79,72 @@ Findings on the plan
      - Every bench feeds VDD through 1 ohm and 1 nH with no decoupling.
      - row ripple_pin_step of the project's configuration (the VDD pin must move at least 19 mV within 1 ns of every placed edge).
 
+Findings after the first whole circuit
+--------------------------------------
+
+The plan for the corners, the drawn core, the model and the logic flow was read again against the requirements and the figures of the first whole circuit.
+The findings below come from that reading and from the netlists and waveforms of its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-12
+     - A model whose pedestal comes from t2v_core driven directly behaves like the STOP_EXT path (2 LSB from the FE_OUT path at tt) and reads a held voltage that is still settling, so model and chain can differ by 3 LSB.
+     - serious
+     - The model's core bench passes START and STOP through schmitt and stop_mux, loads HELD with sar_dac, runs the real HOLD, INT_RST and CLR order and reads HELD when SAMPLE falls.
+     - not built yet: the model and its bench come with the model row, model_agreement, which stays on the pending list.
+   * - DR-13
+     - Droop was measured on the schematic sample_hold alone, with no integrator reset during hold. INT_RST drops the integrator output by about 0.46 V one cycle after HOLD, and every fF of coupling onto the hold amplifier's TOP moves HELD by about 0.46 mV.
+     - serious
+     - The droop bench runs a 30 ns and a 2 ns shot through t2v_core with the real HOLD and INT_RST order and sar_dac on HELD, and measures 1 us from 20 ns after the DAC stops sampling. TOP and SUM are shielded by VSS in the layout.
+     - row droop. The bench runs on the schematic core until the drawn core lands, which is not built yet.
+   * - DR-14
+     - A supply step while the DAC samples moves the 20 ns code by up to 5 LSB at ff, because the sampling switches' drivers and the PMOS switches' wells sit on VDD and PBIAS had no bypass to VDD.
+     - serious
+     - PBIAS is bypassed to VDD and NBIAS to VSS in the bias block (1 pF each). The sampling drivers and the PMOS switches' wells are not yet fed through a low-pass, so this finding is still open.
+     - row ripple_shift at every corner, benches/ripple_path.sp (doc/notes/ripple-supply-path.rst).
+   * - DR-15
+     - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
+     - serious
+     - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff). The sign-off run is held under 150 core-minutes and its time is recorded in the README.
+     - the CI log and the README's record.
+   * - DR-16
+     - A power bench that reads the flow's netlist finds no file in a fresh clone, because benches share no results.
+     - serious
+     - The flow runs once in the build and the power bench lists its final netlist as a cell.
+     - not built yet: the flow comes with the rows flow_setup_slack, flow_hold_slack and flow_violations, which stay on the pending list.
+   * - DR-17
+     - Each DAC weight was one cap_cmim with m=2^k, so the mismatch run gave bit 9 the sigma of a single unit (4.5 LSB instead of 0.2).
+     - serious
+     - Every unit is its own cap_cmim instance through a binary tree of small subcircuits.
+     - still open: the unit tree and the DNL row of dac_block over ten seeds are not landed, and the DAC weights are still one device each.
+   * - DR-18
+     - The droop bench skipped a level whose held voltage could not be read and printed 0.
+     - serious
+     - A level that cannot be measured leaves droop_mv unprinted, so the row fails.
+     - benches/droop.sp, row droop.
+   * - DR-19
+     - The OTA's open-loop gain was about 55 dB against 60 in the budget, its tail left saturation at ss, and HELD moved 1.3 to 1.8 LSB after the DAC stopped sampling at ss and ff.
+     - minor
+     - The OTA must reach 60 dB with every device 50 mV into saturation, and hold settling is a row at 0.5 LSB. A local PMOS gate at about 1 uA/um fixes the saturation, but the gain misses 60 dB at ff by 1 dB and the hold loop rings at light load once the DAC releases HELD (doc/notes/ota-headroom.rst, doc/notes/hold-light-load-ringing.rst). The OTA is unchanged so far.
+     - still open and on the pending list: rows ota_gain and ota_saturation (benches/ota_op.sp) and hold_settle (shot10).
+   * - DR-20
+     - Probes of inner nets (xdut.sum, xdut.ramp) would vanish under the flat extracted core.
+     - minor
+     - sum, ramp and nbias are nets of the t2v_core level, labelled in the layout's top cell, and the figures read from them are rows that fail when their measure fails.
+     - rows sum_headroom (chain.sum_min_v) and reset_level (shot10.ramp_start_spread_lsb).
+   * - DR-21
+     - Between conversions the DAC's top plate floated at a level set by the last code, so each sampling started by pushing about 0.9 pC into HELD.
+     - serious
+     - SAMPLE stays high between conversions and in reset, so the DAC tracks HELD with its top plate at VCM and every sampling starts from the same state.
+     - row history (the same 20 ns interval after a 2 ns and after a 30 ns shot, within 1 LSB at every corner), and the logic testbench.
+
 Changes to the plan
 -------------------
 

@@ -82,13 +82,21 @@ def write_decks(folder):
     (folder / "sweep.toml").write_text("\n".join(config) + "\n")
 
 
-def simulate(folder, bench, corner):
+def simulate(folder, bench, corner, reuse=False):
     out = folder / "runs" / f"{bench}_{corner}"
     log = folder / f"{bench}_{corner}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["signoff", "sim", str(folder / "sweep.toml"), bench, "--corner", corner,
-                                 "--out", str(out)], stdout=handle, stderr=subprocess.STDOUT)
-    return bench, corner, result.returncode, log
+    if not reuse or not run_log(out, bench, corner).exists():
+        with log.open("w") as handle:
+            result = subprocess.run(["signoff", "sim", str(folder / "sweep.toml"), bench, "--corner", corner,
+                                     "--out", str(out)], stdout=handle, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            return bench, corner, result.returncode, log
+    return bench, corner, 0, run_log(out, bench, corner)
+
+
+def run_log(out, bench, corner):
+    """ngspice's own output of the run, where the deck's echo lines stand one a line."""
+    return out / "spec" / bench / corner / "run.log"
 
 
 def line_errors(points, fit_intervals):
@@ -115,6 +123,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--folder", type=Path, default=Path("build/sweep"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in the folder")
     arguments = parser.parse_args()
 
     write_decks(arguments.folder)
@@ -122,7 +131,7 @@ def main():
     codes = {corner: {} for corner in arguments.corners}
     failed = []
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        for bench, corner, status, log in pool.map(lambda run: simulate(arguments.folder, *run), runs):
+        for bench, corner, status, log in pool.map(lambda run: simulate(arguments.folder, *run, arguments.reuse), runs):
             index = int(bench.split("_")[1])
             names = [f"code_{t}ns" for t in groups()[index]]
             try:
