@@ -8,9 +8,9 @@ RTL := rtl/brevflight_ctrl.sv
 VVP := build/rtl/brevflight_ctrl.vvp
 GATES := build/synth/brevflight_ctrl.spice
 
-.PHONY: all rtl synth sizing test pytest logic shot signoff check sweep crossings clean
+.PHONY: all layout rtl synth sizing test pytest logic shot signoff check sweep crossings clean
 
-all: sizing rtl synth
+all: sizing rtl synth layout
 
 # CONTROL LOGIC
 rtl: $(VVP)
@@ -32,6 +32,12 @@ logic: build/rtl/tb_brevflight_ctrl.vvp
 build/rtl/tb_brevflight_ctrl.vvp: $(RTL) tests/logic/tb_brevflight_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s tb_brevflight_ctrl -o $@ $^
+
+# DRAWN CORE: THE GDS INTO build/, ITS PICTURE INTO doc/
+layout: build/layout/t2v_core.gds
+
+build/layout/t2v_core.gds: layout/t2v_core.py layout/pcells.py layout/snapshot.py
+	$(PYTHON) layout/t2v_core.py
 
 # SIZING TABLES
 sizing:

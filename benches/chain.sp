@@ -1,8 +1,5 @@
 chain: intervals of 2, 5, 10, 20 and 30 ns through the whole converter
 .include circuits/brevflight.spice
-.include circuits/t2v_core.spice
-.include circuits/integrator.spice
-.include circuits/sample_hold.spice
 .include circuits/brevflight_ctrl_cosim.spice
 .include benches/supply.spice
 .include benches/fixture.spice

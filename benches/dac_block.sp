@@ -1,4 +1,4 @@
-sar_dac transfer: top-plate step and weight of every bit, sampling offset and settling
+sar_dac transfer: top-plate step and weight of every bit, DNL at the major carries, sampling offset and settling
 
 .param vin_level = 0.6
 
@@ -15,18 +15,54 @@ Rin vin_src vin 50
 
 * LOGIC INPUTS
 * SAMPLE falls at 60 ns, then each bit from B9 down is high for 20 ns and low for 20 ns.
+* From 480 ns each major carry follows in 45 ns, its lower code, upper code and lower code
+* again for 15 ns each (511 and 512, then 767 and 768, 639 and 640 down to 513 and 514).
 Vsample sample_src 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 Rsample sample_src sample 50
-Vb9 b9_src 0 pwl(0 0 80n 0 80.2n {vdd} 100n {vdd} 100.2n 0)
-Vb8 b8_src 0 pwl(0 0 120n 0 120.2n {vdd} 140n {vdd} 140.2n 0)
-Vb7 b7_src 0 pwl(0 0 160n 0 160.2n {vdd} 180n {vdd} 180.2n 0)
-Vb6 b6_src 0 pwl(0 0 200n 0 200.2n {vdd} 220n {vdd} 220.2n 0)
-Vb5 b5_src 0 pwl(0 0 240n 0 240.2n {vdd} 260n {vdd} 260.2n 0)
-Vb4 b4_src 0 pwl(0 0 280n 0 280.2n {vdd} 300n {vdd} 300.2n 0)
-Vb3 b3_src 0 pwl(0 0 320n 0 320.2n {vdd} 340n {vdd} 340.2n 0)
-Vb2 b2_src 0 pwl(0 0 360n 0 360.2n {vdd} 380n {vdd} 380.2n 0)
-Vb1 b1_src 0 pwl(0 0 400n 0 400.2n {vdd} 420n {vdd} 420.2n 0)
-Vb0 b0_src 0 pwl(0 0 440n 0 440.2n {vdd} 460n {vdd} 460.2n 0)
+Vb9 b9_src 0 pwl(0 0 80n 0 80.2n {vdd} 100n {vdd} 100.2n 0
++ 495n 0 495.2n {vdd} 510n {vdd} 510.2n 0 525n 0 525.2n {vdd} 885n {vdd} 885.2n 0)
+Vb8 b8_src 0 pwl(0 0 120n 0 120.2n {vdd} 140n {vdd} 140.2n 0
++ 480n 0 480.2n {vdd} 495n {vdd} 495.2n 0 510n 0 510.2n {vdd} 525n {vdd} 525.2n 0
++ 540n 0 540.2n {vdd} 555n {vdd} 555.2n 0)
+Vb7 b7_src 0 pwl(0 0 160n 0 160.2n {vdd} 180n {vdd} 180.2n 0
++ 480n 0 480.2n {vdd} 495n {vdd} 495.2n 0 510n 0 510.2n {vdd} 540n {vdd} 540.2n 0
++ 555n 0 555.2n {vdd} 570n {vdd} 570.2n 0 585n 0 585.2n {vdd} 600n {vdd} 600.2n 0)
+Vb6 b6_src 0 pwl(0 0 200n 0 200.2n {vdd} 220n {vdd} 220.2n 0
++ 480n 0 480.2n {vdd} 495n {vdd} 495.2n 0 510n 0 510.2n {vdd} 540n {vdd} 540.2n 0
++ 555n 0 555.2n {vdd} 585n {vdd} 585.2n 0 600n 0 600.2n {vdd} 615n {vdd} 615.2n 0
++ 630n 0 630.2n {vdd} 645n {vdd} 645.2n 0)
+Vb5 b5_src 0 pwl(0 0 240n 0 240.2n {vdd} 260n {vdd} 260.2n 0
++ 480n 0 480.2n {vdd} 495n {vdd} 495.2n 0 510n 0 510.2n {vdd} 540n {vdd} 540.2n 0
++ 555n 0 555.2n {vdd} 585n {vdd} 585.2n 0 600n 0 600.2n {vdd} 630n {vdd} 630.2n 0
++ 645n 0 645.2n {vdd} 660n {vdd} 660.2n 0 675n 0 675.2n {vdd} 690n {vdd} 690.2n 0)
+Vb4 b4_src 0 pwl(0 0 280n 0 280.2n {vdd} 300n {vdd} 300.2n 0
++ 480n 0 480.2n {vdd} 495n {vdd} 495.2n 0 510n 0 510.2n {vdd} 540n {vdd} 540.2n 0
++ 555n 0 555.2n {vdd} 585n {vdd} 585.2n 0 600n 0 600.2n {vdd} 630n {vdd} 630.2n 0
++ 645n 0 645.2n {vdd} 675n {vdd} 675.2n 0 690n 0 690.2n {vdd} 705n {vdd} 705.2n 0
++ 720n 0 720.2n {vdd} 735n {vdd} 735.2n 0)
+Vb3 b3_src 0 pwl(0 0 320n 0 320.2n {vdd} 340n {vdd} 340.2n 0
++ 480n 0 480.2n {vdd} 495n {vdd} 495.2n 0 510n 0 510.2n {vdd} 540n {vdd} 540.2n 0
++ 555n 0 555.2n {vdd} 585n {vdd} 585.2n 0 600n 0 600.2n {vdd} 630n {vdd} 630.2n 0
++ 645n 0 645.2n {vdd} 675n {vdd} 675.2n 0 690n 0 690.2n {vdd} 720n {vdd} 720.2n 0
++ 735n 0 735.2n {vdd} 750n {vdd} 750.2n 0 765n 0 765.2n {vdd} 780n {vdd} 780.2n 0)
+Vb2 b2_src 0 pwl(0 0 360n 0 360.2n {vdd} 380n {vdd} 380.2n 0
++ 480n 0 480.2n {vdd} 495n {vdd} 495.2n 0 510n 0 510.2n {vdd} 540n {vdd} 540.2n 0
++ 555n 0 555.2n {vdd} 585n {vdd} 585.2n 0 600n 0 600.2n {vdd} 630n {vdd} 630.2n 0
++ 645n 0 645.2n {vdd} 675n {vdd} 675.2n 0 690n 0 690.2n {vdd} 720n {vdd} 720.2n 0
++ 735n 0 735.2n {vdd} 765n {vdd} 765.2n 0 780n 0 780.2n {vdd} 795n {vdd} 795.2n 0
++ 810n 0 810.2n {vdd} 825n {vdd} 825.2n 0)
+Vb1 b1_src 0 pwl(0 0 400n 0 400.2n {vdd} 420n {vdd} 420.2n 0
++ 480n 0 480.2n {vdd} 495n {vdd} 495.2n 0 510n 0 510.2n {vdd} 540n {vdd} 540.2n 0
++ 555n 0 555.2n {vdd} 585n {vdd} 585.2n 0 600n 0 600.2n {vdd} 630n {vdd} 630.2n 0
++ 645n 0 645.2n {vdd} 675n {vdd} 675.2n 0 690n 0 690.2n {vdd} 720n {vdd} 720.2n 0
++ 735n 0 735.2n {vdd} 765n {vdd} 765.2n 0 780n 0 780.2n {vdd} 810n {vdd} 810.2n 0
++ 825n 0 825.2n {vdd} 840n {vdd} 840.2n 0 855n 0 855.2n {vdd} 870n {vdd} 870.2n 0)
+Vb0 b0_src 0 pwl(0 0 440n 0 440.2n {vdd} 460n {vdd} 460.2n 0
++ 480n 0 480.2n {vdd} 495n {vdd} 495.2n 0 510n 0 510.2n {vdd} 540n {vdd} 540.2n 0
++ 555n 0 555.2n {vdd} 585n {vdd} 585.2n 0 600n 0 600.2n {vdd} 630n {vdd} 630.2n 0
++ 645n 0 645.2n {vdd} 675n {vdd} 675.2n 0 690n 0 690.2n {vdd} 720n {vdd} 720.2n 0
++ 735n 0 735.2n {vdd} 765n {vdd} 765.2n 0 780n 0 780.2n {vdd} 810n {vdd} 810.2n 0
++ 825n 0 825.2n {vdd} 855n {vdd} 855.2n 0 870n 0 870.2n {vdd} 885n {vdd} 885.2n 0)
 Rb9 b9_src b9 50
 Rb8 b8_src b8 50
 Rb7 b7_src b7 50
@@ -48,7 +84,7 @@ Cw_out out 0 10f
 
 .control
 save v(top) v(vin) v(vrefp) v(vrefn) v(vcm) v(xdac.bot9)
-tran 0.2n 480n
+tran 1n 890n
 
 * STEP OF EVERY BIT
 * Each high level is taken against the mean of the low levels on either side, which
@@ -90,6 +126,33 @@ let sample_offset_mv = 1e3*(top_zero - common - attenuation*(refn - vin_held))
 echo "attenuation = $&attenuation"
 echo "sample_offset_mv = $&sample_offset_mv"
 echo "settle_lsb = $&settle_lsb"
+
+* DNL AT THE MAJOR CARRIES
+* The step between the two codes of a carry is read directly, because a weight taken as
+* the difference of two large bit steps picks up the top plate's nonlinear junctions. The
+* lower code is read on both sides of the upper one to cancel the drift by leakage.
+let lsb_top = step_sum/1023
+let dnl_worst = 0
+let carry = 0
+foreach bit 9 8 7 6 5 4 3 2 1
+  let base = 480n + carry*45n
+  let at_lower = base + 14.8n
+  let at_upper = base + 29.8n
+  let at_again = base + 44.8n
+  unlet top_lower
+  unlet top_upper
+  unlet top_again
+  meas tran top_lower find v(top) at=$&at_lower
+  meas tran top_upper find v(top) at=$&at_upper
+  meas tran top_again find v(top) at=$&at_again
+  let dnl = (top_upper - (top_lower + top_again)/2)/lsb_top - 1
+  echo "dnl_carry$bit = $&dnl"
+  if abs(dnl) > dnl_worst
+    let dnl_worst = abs(dnl)
+  end
+  let carry = carry + 1
+end
+echo "dnl_carry_lsb = $&dnl_worst"
 
 * SAMPLING FROM 50 OHM
 meas tran bottom_final find v(xdac.bot9) at=59n

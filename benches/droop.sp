@@ -1,7 +1,4 @@
 droop: the held voltage of a shot through the core over 1 us of hold, with sar_dac on HELD
-.include circuits/t2v_core.spice
-.include circuits/integrator.spice
-.include circuits/sample_hold.spice
 .param interval = 30n
 .param start_at = 200n
 

@@ -1,8 +1,5 @@
 ends_long: one 30 ns shot, for mismatch samples
 .include circuits/brevflight.spice
-.include circuits/t2v_core.spice
-.include circuits/integrator.spice
-.include circuits/sample_hold.spice
 .include circuits/brevflight_ctrl_cosim.spice
 .include benches/supply.spice
 .include benches/fixture.spice

@@ -1,8 +1,5 @@
 history: the same 20 ns interval after a 2 ns shot and after a 30 ns shot
 .include circuits/brevflight.spice
-.include circuits/t2v_core.spice
-.include circuits/integrator.spice
-.include circuits/sample_hold.spice
 .include circuits/brevflight_ctrl_cosim.spice
 .include benches/supply.spice
 .include benches/fixture.spice

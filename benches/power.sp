@@ -1,8 +1,5 @@
 power: one 20 ns shot in a 1 us period of a 1 MHz shot rate, with the control logic as kit cells
 .include circuits/brevflight.spice
-.include circuits/t2v_core.spice
-.include circuits/integrator.spice
-.include circuits/sample_hold.spice
 
 * SUPPLY, 1 OHM
 * The 1 nH of the other benches changes no average and tripled this bench's run time.

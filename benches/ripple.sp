@@ -1,8 +1,5 @@
 ripple: 20 ns shots under a 20 mVpp, 5 MHz square ripple on VDD, with an edge placed on the sequence
 .include circuits/brevflight.spice
-.include circuits/t2v_core.spice
-.include circuits/integrator.spice
-.include circuits/sample_hold.spice
 .include circuits/brevflight_ctrl_cosim.spice
 
 * SUPPLY, 1 OHM AND 1 NH, NO DECOUPLING, WITH THE PLACED RIPPLE

@@ -1,8 +1,5 @@
 shot10: a shot without STOP, then 10 ns by discriminator and 10 ns by STOP_EXT
 .include circuits/brevflight.spice
-.include circuits/t2v_core.spice
-.include circuits/integrator.spice
-.include circuits/sample_hold.spice
 .include circuits/brevflight_ctrl_cosim.spice
 
 .include benches/supply.spice

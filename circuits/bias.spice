@@ -10,10 +10,4 @@ XMmirror pdiode IREF VSS VSS sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12
 XMpdiode pdiode pdiode VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ PBIAS unit, 10 uA, L=1u for mirror accuracy
 XRpbias pdiode PBIAS VSS rppd w=0.5u l=2u b=0   $ isolates the OTA tails from each other
 XCpbias PBIAS VDD cap_cmim w=26u l=26u   $ 1 pF to VDD, so a supply step leaves every PMOS Vsg unchanged
-
-* WIRE LOADS, ESTIMATED
-Cw_iref IREF VSS 10f
-Cw_pdiode pdiode VSS 5f
-Cw_nbias NBIAS VSS 5f
-Cw_pbias PBIAS VSS 10f
 .ends bias

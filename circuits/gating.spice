@@ -11,8 +11,6 @@ Xbs1 q_start started_b VDD VSS gating_inv_1
 Xbs2 started_b STARTED VDD VSS gating_inv_2
 Xbp1 q_stop stopped_b VDD VSS gating_inv_1
 Xbp2 stopped_b STOPPED VDD VSS gating_inv_2
-Cw_started STARTED VSS 10f
-Cw_stopped STOPPED VSS 10f
 
 * WINDOW, WIN = STARTED AND NOT STOPPED
 Xdly1 q_stop stop_d1 VDD VSS gating_inv_1
@@ -35,14 +33,6 @@ XMsink2 tail NBIAS VSS VSS sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.6
 * STEERING PAIR
 XMsteer SUM steer tail VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ about 1 kohm on, 20 mV drop at 20 uA
 XMdump VCM dump tail VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ keeps tail at the same level while idle
-
-* WIRE LOADS, ESTIMATED
-Cw_tail tail VSS 4f
-Cw_win win VSS 2f
-Cw_steer steer VSS 3f
-Cw_dump dump VSS 3f
-Cw_qstart q_start VSS 2f
-Cw_qstop q_stop VSS 2f
 .ends gating
 
 .subckt gating_dff D CK CLR CLRB Q VDD VSS
@@ -76,11 +66,6 @@ XMsfp sf Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 XMsfn sf Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMtsf_n s1 ckb sf VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMtsf_p s1 ck2 sf VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
-* WIRE LOADS, ESTIMATED
-Cw_m1 m1 VSS 1f
-Cw_m2 m2 VSS 1f
-Cw_s1 s1 VSS 1f
 .ends gating_dff
 
 .subckt gating_inv_1 A Y VDD VSS

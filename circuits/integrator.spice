@@ -19,10 +19,4 @@ XMnand1 reset STARTED stack VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2
 XMnand2 stack rst_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMnand3 reset STARTED VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMnand4 reset rst_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* WIRE LOADS, ESTIMATED
-Cw_sum SUM VSS 5f
-Cw_out OUT VSS 10f
-Cw_reset reset VSS 3f
-Cw_rst_b rst_b VSS 2f
 .ends integrator_feedback

@@ -22,10 +22,4 @@ XMsource OUT PBIAS VDD VDD sg13_lv_pmos w=24u l=1u ng=12 ad=4.56p as=5.16p pd=28
 * MILLER COMPENSATION
 XRzero x zero VSS rppd w=1u l=20u b=0   $ 5.3 kohm, LHP zero near the output pole with the 2.5 pF hold load
 XCmiller zero OUT cap_cmim w=20u l=20u   $ 0.6 pF, loop crossing 45 to 80 MHz in both loops
-
-* WIRE LOADS, ESTIMATED
-Cw_tail tail VSS 5f
-Cw_d d VSS 3f
-Cw_x x VSS 5f
-Cw_out OUT VSS 10f
 .ends ota

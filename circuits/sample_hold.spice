@@ -27,16 +27,6 @@ Xnor1 held1 held2 s1n VDD VSS sample_hold_nor
 Xinv1 s1n s1p VDD VSS sample_hold_inverter
 Xnand3 held held2 s3p VDD VSS sample_hold_nand   $ S3 closes last and opens first
 Xinv3 s3p s3n VDD VSS sample_hold_inverter
-
-* WIRE LOADS, ESTIMATED
-Cw_top TOP VSS 5f
-Cw_bot BOT VSS 10f
-Cw_out OUT VSS 10f
-Cw_s1n s1n VSS 3f
-Cw_s1p s1p VSS 3f
-Cw_s2n s2n VSS 3f
-Cw_s3n s3n VSS 3f
-Cw_s3p s3p VSS 3f
 .ends sample_hold_switches
 
 .subckt sample_hold_inverter A Y VDD VSS
@@ -47,8 +37,6 @@ XMp Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .subckt sample_hold_buffer A Y VDD VSS
 Xinv1 A mid VDD VSS sample_hold_inverter   $ two stages, about 100 ps at tt
 Xinv2 mid Y VDD VSS sample_hold_inverter
-Cw_mid mid VSS 2f
-Cw_y Y VSS 2f
 .ends sample_hold_buffer
 
 .subckt sample_hold_nor A B Y VDD VSS

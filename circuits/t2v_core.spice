@@ -3,8 +3,4 @@ Xbias IREF nbias pbias VDD VSS bias
 Xgating START STOP CLR nbias sum VCM STARTED STOPPED VDD VSS gating
 Xintegrator sum VCM ramp INT_RST STARTED pbias VDD VSS integrator
 Xhold ramp VCM HELD HOLD pbias VDD VSS sample_hold
-
-* WIRE LOADS, ESTIMATED
-Cw_sum sum VSS 5f
-Cw_ramp ramp VSS 10f
 .ends t2v_core
