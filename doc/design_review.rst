@@ -103,11 +103,11 @@ The findings below come from that reading and from the netlists and waveforms of
      - Droop was measured on the schematic sample_hold alone, with no integrator reset during hold. INT_RST drops the integrator output by about 0.46 V one cycle after HOLD, and every fF of coupling onto the hold amplifier's TOP moves HELD by about 0.46 mV.
      - serious
      - The droop bench runs a 30 ns and a 2 ns shot through t2v_core with the real HOLD and INT_RST order and sar_dac on HELD, and measures 1 us from 20 ns after the DAC stops sampling. TOP and SUM are shielded by VSS in the layout.
-     - row droop. The bench runs on the schematic core until the drawn core lands, which is not built yet.
+     - row droop, on the extracted t2v_core, whose layout keeps TOP and SUM between VSS shields.
    * - DR-14
      - A supply step while the DAC samples moves the 20 ns code by up to 5 LSB at ff, because the sampling switches' drivers and the PMOS switches' wells sit on VDD and PBIAS had no bypass to VDD.
      - serious
-     - PBIAS is bypassed to VDD and NBIAS to VSS in the bias block (1 pF each). The sampling drivers and the PMOS switches' wells are not yet fed through a low-pass, so this finding is still open.
+     - PBIAS is bypassed to VDD and NBIAS to VSS in the bias block (1 pF each). The last sampling drivers and the PMOS switches' wells of the DAC are fed from VDD through a 20 kohm and 2 pF low-pass.
      - row ripple_shift at every corner, benches/ripple_path.sp (doc/notes/ripple-supply-path.rst).
    * - DR-15
      - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
@@ -123,7 +123,7 @@ The findings below come from that reading and from the netlists and waveforms of
      - Each DAC weight was one cap_cmim with m=2^k, so the mismatch run gave bit 9 the sigma of a single unit (4.5 LSB instead of 0.2).
      - serious
      - Every unit is its own cap_cmim instance through a binary tree of small subcircuits.
-     - still open: the unit tree and the DNL row of dac_block over ten seeds are not landed, and the DAC weights are still one device each.
+     - row dac_dnl_mismatch (dac_block's largest step error at the major carries, mean plus 3 sigma over ten seeds).
    * - DR-18
      - The droop bench skipped a level whose held voltage could not be read and printed 0.
      - serious

@@ -20,9 +20,6 @@ STOP_DELAY_NS = 0   # FE_OUT rises exactly one interval after START, as in the c
 
 DECK_HEAD = """sweep_{index}: intervals of {names} ns through the whole converter
 .include circuits/brevflight.spice
-.include circuits/t2v_core.spice
-.include circuits/integrator.spice
-.include circuits/sample_hold.spice
 .include circuits/brevflight_ctrl_cosim.spice
 .include benches/supply.spice
 .include benches/fixture.spice
@@ -82,13 +79,15 @@ def write_decks(folder):
     (folder / "sweep.toml").write_text("\n".join(config) + "\n")
 
 
-def simulate(folder, bench, corner, reuse=False):
+def simulate(folder, bench, corner, reuse=False, schematic=False):
     out = folder / "runs" / f"{bench}_{corner}"
     log = folder / f"{bench}_{corner}.log"
+    command = ["signoff", "sim", str(folder / "sweep.toml"), bench, "--corner", corner, "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
     if not reuse or not run_log(out, bench, corner).exists():
         with log.open("w") as handle:
-            result = subprocess.run(["signoff", "sim", str(folder / "sweep.toml"), bench, "--corner", corner,
-                                     "--out", str(out)], stdout=handle, stderr=subprocess.STDOUT)
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
         if result.returncode != 0:
             return bench, corner, result.returncode, log
     return bench, corner, 0, run_log(out, bench, corner)
@@ -124,6 +123,7 @@ def main():
     parser.add_argument("--folder", type=Path, default=Path("build/sweep"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--reuse", action="store_true", help="read the runs already in the folder")
+    parser.add_argument("--schematic", action="store_true", help="simulate the core's schematic in place of its layout")
     arguments = parser.parse_args()
 
     write_decks(arguments.folder)
@@ -131,7 +131,8 @@ def main():
     codes = {corner: {} for corner in arguments.corners}
     failed = []
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        for bench, corner, status, log in pool.map(lambda run: simulate(arguments.folder, *run, arguments.reuse), runs):
+        jobs = pool.map(lambda run: simulate(arguments.folder, *run, arguments.reuse, arguments.schematic), runs)
+        for bench, corner, status, log in jobs:
             index = int(bench.split("_")[1])
             names = [f"code_{t}ns" for t in groups()[index]]
             try:

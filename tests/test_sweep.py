@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import pytest
 
@@ -52,3 +53,32 @@ def test_deck_places_stop_one_interval_after_start():
 def test_groups_cover_every_interval_once():
     flat = [t for group in sweep.groups() for t in group]
     assert flat == list(range(2, 31))
+
+
+def recorded_command(monkeypatch, tmp_path, schematic):
+    commands = []
+
+    def run(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(sweep.subprocess, "run", run)
+    sweep.simulate(tmp_path, "sweep_1", "ss_1p14V_0C", schematic=schematic)
+    return commands[0]
+
+
+def test_schematic_run_asks_signoff_for_the_schematic(monkeypatch, tmp_path):
+    command = recorded_command(monkeypatch, tmp_path, schematic=True)
+    assert command[:4] == ["signoff", "sim", str(tmp_path / "sweep.toml"), "sweep_1"]
+    assert command[command.index("--corner") + 1] == "ss_1p14V_0C"
+    assert "--schematic" in command
+
+
+def test_default_run_keeps_the_layout(monkeypatch, tmp_path):
+    assert "--schematic" not in recorded_command(monkeypatch, tmp_path, schematic=False)
+
+
+def test_failed_run_is_reported_with_its_log(monkeypatch, tmp_path):
+    monkeypatch.setattr(sweep.subprocess, "run", lambda command, **options: subprocess.CompletedProcess(command, 2))
+    bench, corner, status, log = sweep.simulate(tmp_path, "sweep_0", "tt_1p20V_27C", schematic=True)
+    assert status == 2 and log == tmp_path / "sweep_0_tt_1p20V_27C.log"
