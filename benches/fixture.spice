@@ -14,21 +14,21 @@ Riref iref 0 10meg
 Ciref iref 0 1p
 
 * IREF START-UP
-* A copy of the bias diode holds IREF at the corner's own level until 200 ns. Without it the
+* A copy of the bias diode holds IREF at the corner's own level until 100 ns. Without it the
 * supply ramp leaves NBIAS up to 35 mV off, which settles with about 60 ns and still moves the
-* first shot at 300 ns by 1 to 3 LSB. A chip has microseconds of power-up for this.
+* first shot at 200 ns by 1 to 3 LSB. A chip has microseconds of power-up for this.
 Iref_copy 0 iref_copy 10u
 XMiref_copy iref_copy iref_copy 0 0 sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ same device as the bias diode
 Riref_copy iref_copy 0 10meg
 Eiref_copy iref_forced 0 iref_copy 0 1
 Siref_copy iref iref_forced iref_hold 0 iref_start_up
-Viref_hold iref_hold 0 pwl(0 1 200n 1 200.2n 0)
+Viref_hold iref_hold 0 pwl(0 1 100n 1 100.2n 0)
 .model iref_start_up sw vt=0.5 vh=0 ron=100 roff=1e15
 
 * CLOCK AND RESET, 50 OHM AND 200 PS EDGES
 Vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
 Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 250n 0 250.2n {vdd})
+Vrst rst_src 0 pwl(0 0 150n 0 150.2n {vdd})
 Rrst rst_src rst_n 50
 Rstart start_src start 50
 Rsel sel_src ext_sel 50

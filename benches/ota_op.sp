@@ -57,9 +57,6 @@ Iramp 0 sum dc 0 ac 0
 Iheld 0 xhold.top dc 0 ac 0
 
 .control
-* Every OTA device but the edge dummies. A name that is not found leaves its margin at -1 V.
-set pmos_devices = ( tail inpa inpb inna innb upper push cfeed sfeed drive )
-set nmos_devices = ( diodex mirrorx cascodex dioded mirrord cascoded cdiode sdiode sink )
 let gain_low = 1000
 let sat_low = 1000
 let measured = 0
@@ -71,21 +68,17 @@ foreach level 0.3 0.6 0.9
   alter Iramp acmag = 1n
   alter Iheld acmag = 0
   op
-  let margin = 1000
-  foreach device $pmos_devices
-    let device_margin = -1
-    let device_margin = @n.xint.xamp.xm{$device}.nsg13_lv_pmos[vsat]
-    if 1000*device_margin < margin
-      let margin = 1000*device_margin
-    end
-  end
-  foreach device $nmos_devices
-    let device_margin = -1
-    let device_margin = @n.xint.xamp.xm{$device}.nsg13_lv_nmos[vsat]
-    if 1000*device_margin < margin
-      let margin = 1000*device_margin
-    end
-  end
+  let device_margin = vector(9)
+  let device_margin[0] = @n.xint.xamp.xmtail.nsg13_lv_pmos[vsat]
+  let device_margin[1] = @n.xint.xamp.xminpa.nsg13_lv_pmos[vsat]
+  let device_margin[2] = @n.xint.xamp.xminpb.nsg13_lv_pmos[vsat]
+  let device_margin[3] = @n.xint.xamp.xminna.nsg13_lv_pmos[vsat]
+  let device_margin[4] = @n.xint.xamp.xminnb.nsg13_lv_pmos[vsat]
+  let device_margin[5] = @n.xint.xamp.xmsource.nsg13_lv_pmos[vsat]
+  let device_margin[6] = @n.xint.xamp.xmload1.nsg13_lv_nmos[vsat]
+  let device_margin[7] = @n.xint.xamp.xmload2.nsg13_lv_nmos[vsat]
+  let device_margin[8] = @n.xint.xamp.xmdrive.nsg13_lv_nmos[vsat]
+  let margin = 1000*vecmin(device_margin)
   let out = v(ramp)
   if abs(out - $level) < 0.01
     let measured = measured + 1
@@ -113,21 +106,17 @@ foreach level 0.34 0.86
   alter Iramp acmag = 0
   alter Iheld acmag = 1n
   op
-  let margin = 1000
-  foreach device $pmos_devices
-    let device_margin = -1
-    let device_margin = @n.xhold.xamp.xm{$device}.nsg13_lv_pmos[vsat]
-    if 1000*device_margin < margin
-      let margin = 1000*device_margin
-    end
-  end
-  foreach device $nmos_devices
-    let device_margin = -1
-    let device_margin = @n.xhold.xamp.xm{$device}.nsg13_lv_nmos[vsat]
-    if 1000*device_margin < margin
-      let margin = 1000*device_margin
-    end
-  end
+  let device_margin = vector(9)
+  let device_margin[0] = @n.xhold.xamp.xmtail.nsg13_lv_pmos[vsat]
+  let device_margin[1] = @n.xhold.xamp.xminpa.nsg13_lv_pmos[vsat]
+  let device_margin[2] = @n.xhold.xamp.xminpb.nsg13_lv_pmos[vsat]
+  let device_margin[3] = @n.xhold.xamp.xminna.nsg13_lv_pmos[vsat]
+  let device_margin[4] = @n.xhold.xamp.xminnb.nsg13_lv_pmos[vsat]
+  let device_margin[5] = @n.xhold.xamp.xmsource.nsg13_lv_pmos[vsat]
+  let device_margin[6] = @n.xhold.xamp.xmload1.nsg13_lv_nmos[vsat]
+  let device_margin[7] = @n.xhold.xamp.xmload2.nsg13_lv_nmos[vsat]
+  let device_margin[8] = @n.xhold.xamp.xmdrive.nsg13_lv_nmos[vsat]
+  let margin = 1000*vecmin(device_margin)
   let out = v(held)
   if abs(out - $level) < 0.01
     let measured = measured + 1

@@ -17,12 +17,12 @@ Xgates CLK RST_N START STARTED STOPPED CMP HOLD INT_RST CLR SAMPLE CMP_CLK
 .ends brevflight_ctrl
 
 * ONE 20 NS SHOT
-Vstart start_src 0 pwl(0 0 300n 0 300.2n {vdd} 304n {vdd} 304.2n 0)
-Vfe fe_src 0 pwl(0 0.3 320n 0.3 320.2n 0.95 324n 0.95 324.2n 0.3)
+Vstart start_src 0 pwl(0 0 200n 0 200.2n {vdd} 204n {vdd} 204.2n 0)
+Vfe fe_src 0 pwl(0 0.3 220n 0.3 220.2n 0.95 224n 0.95 224.2n 0.3)
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 1300n
+.tran 1n 1200n
 .save v(vdd) v(vcm_src) v(vrefp_src) v(vrefn_src) v(iref) i(vsupply) i(vvcm) i(vvrefp) i(vvrefn) v(done)
 
 .control
@@ -32,16 +32,16 @@ run
 let p_supply = -v(vdd) * i(vsupply)
 let p_refs = -v(vcm_src) * i(vvcm) - v(vrefp_src) * i(vvrefp) - v(vrefn_src) * i(vvrefn)
 let p_bias = v(iref) * 10u
-meas tran supply_w avg p_supply from=300n to=1300n
-meas tran refs_w avg p_refs from=300n to=1300n
-meas tran bias_w avg p_bias from=300n to=1300n
+meas tran supply_w avg p_supply from=200n to=1200n
+meas tran refs_w avg p_refs from=200n to=1200n
+meas tran bias_w avg p_bias from=200n to=1200n
 let total = (supply_w + refs_w + bias_w) * 1000
 let supply = supply_w * 1000
 echo "power_mw = $&total"
 echo "supply_mw = $&supply"
 
 * IDLE SHARE
-meas tran idle_w avg p_supply from=750n to=1250n
+meas tran idle_w avg p_supply from=650n to=1150n
 let idle = idle_w * 1000
 echo "idle_supply_mw = $&idle"
 .endc

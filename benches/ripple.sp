@@ -6,7 +6,7 @@ ripple: 20 ns shots under a 20 mVpp, 5 MHz square ripple on VDD, with an edge pl
 * ngspice cannot restart the co-simulated logic after a reset, so the twelve shots run
 * in one transient, 400 ns apart. The ripple keeps its 5 MHz square form around each
 * shot and changes phase in the idle time between shots. The first shot after power-up
-* reads 6 LSB above later ones at tt, so the clean reference is the second shot.
+* is left out, so the clean reference is the second shot.
 Vsupply vdd_dc 0 pwl(0 0 10n {vdd})
 Rsupply vdd_src vdd_l 1
 Lsupply vdd_l vdd 1n
@@ -15,13 +15,13 @@ Lsupply vdd_l vdd 1n
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 5060n
+.tran 1n 4940n
 .save v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.hold) v(xdut.sample) v(xdut.cmp_clk)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=5050n
+meas tran vdd_end find v(vdd) at=4935n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 
@@ -38,7 +38,7 @@ let placement_worst = 0
 let shot = 2
 foreach place start start hold hold sample sample msb msb middle middle
   let shot = shot + 1
-  let tstart = 310n + (shot - 1) * 400n
+  let tstart = 210n + (shot - 1) * 400n
   let polarity = 1 - 2 * (shot % 2 eq 0)
 
 * CODE

@@ -7,7 +7,7 @@ XCnbias NBIAS VSS cap_cmim w=26u l=26u   $ 1 pF to VSS, kT/C on the sink gate un
 
 * PBIAS BRANCH
 XMmirror pdiode IREF VSS VSS sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ copies IREF 1:1
-XMpdiode pdiode pdiode VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   $ PBIAS unit, 10 uA at 1 uA/um, so every PMOS on PBIAS saturates near 0.16 V
+XMpdiode pdiode pdiode VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ PBIAS unit, 10 uA, L=1u for mirror accuracy
 XRpbias pdiode PBIAS VSS rppd w=0.5u l=2u b=0   $ isolates the OTA tails from each other
 XCpbias PBIAS VDD cap_cmim w=26u l=26u   $ 1 pF to VDD, so a supply step leaves every PMOS Vsg unchanged
 .ends bias

@@ -46,18 +46,13 @@ def snap(value):
 
 # DEVICE SIZES OF THE OTA, AS IN THE AMPLIFIER'S SCHEMATIC
 OTA = {
-    "tail": dict(w=40, l=1, ng=8),
+    "tail": dict(w=6, l=1, ng=3),
     "pair": dict(w=8, l=0.5, ng=2),
-    "diode": dict(w=8, l=1, ng=2),
-    "cascode": dict(w=8, l=0.5, ng=2),
-    "mirror": dict(w=10, l=1, ng=2),
-    "feed": dict(w=5, l=1, ng=1),
-    "cdiode": dict(w=0.5, l=4, ng=1),
-    "sdiode": dict(w=4, l=2, ng=1),
-    "drive": dict(w=96, l=0.5, ng=16),
-    "sink": dict(w=96, l=2, ng=16),
-    "rzero": dict(w=1, l=14),
-    "cmiller": dict(w=24, l=24),
+    "load": dict(w=6, l=1, ng=2),
+    "drive": dict(w=48, l=1, ng=16),
+    "source": dict(w=24, l=1, ng=12),
+    "rzero": dict(w=1, l=20),
+    "cmiller": dict(w=20, l=20),
 }
 
 
@@ -384,22 +379,12 @@ def tracks_of(nmos, pmos, first=(), last=()):
 
 # BLOCKS
 def ota(p, inp, inn, out):
-    """The folded-mirror amplifier with its PMOS second stage; Rzero and Cmiller are drawn beside the strip."""
+    """The two-stage Miller amplifier; Rzero and Cmiller are drawn beside the strip."""
     pair = dict(w=OTA["pair"]["w"], l=OTA["pair"]["l"], ng=OTA["pair"]["ng"])
-    nmos = [Mos("nmos", out, p + "sbias", "VSS", **OTA["sink"]),
-            Mos("nmos", p + "sbias", p + "sbias", "VSS", **OTA["sdiode"]),
-            Mos("nmos", p + "cbias", p + "cbias", "VSS", **OTA["cdiode"]),
-            Mos("nmos", p + "mirror", p + "cbias", p + "cx", **OTA["cascode"]),
-            Mos("nmos", p + "cx", p + "x", "VSS", **OTA["diode"]),
-            Mos("nmos", p + "x", p + "x", "VSS", **OTA["diode"]),
-            Mos("nmos", p + "d", p + "d", "VSS", **OTA["diode"]),
-            Mos("nmos", p + "cd", p + "d", "VSS", **OTA["diode"]),
-            Mos("nmos", p + "mid", p + "cbias", p + "cd", **OTA["cascode"])]
-    pmos = [Mos("pmos", out, p + "mid", "VDD", **OTA["drive"]),
-            Mos("pmos", p + "mid", p + "mirror", "VDD", **OTA["mirror"]),
-            Mos("pmos", p + "mirror", p + "mirror", "VDD", **OTA["mirror"]),
-            Mos("pmos", p + "cbias", "PBIAS", "VDD", **OTA["feed"]),
-            Mos("pmos", p + "sbias", "PBIAS", "VDD", **OTA["feed"]),
+    nmos = [Mos("nmos", out, p + "x", "VSS", **OTA["drive"]),
+            Mos("nmos", p + "x", p + "d", "VSS", **OTA["load"]),
+            Mos("nmos", p + "d", p + "d", "VSS", **OTA["load"])]
+    pmos = [Mos("pmos", out, "PBIAS", "VDD", **OTA["source"]),
             Mos("pmos", p + "tail", "PBIAS", "VDD", **OTA["tail"]),
             Mos("pmos", "VDD", "VDD", "VDD", **pair),                 # edge dummy
             Mos("pmos", p + "x", inp, p + "tail", **pair),           # A
@@ -433,7 +418,7 @@ def bias_strip(d):
             Mos("nmos", "IREF", "IREF", "VSS", **unit),               # bias diode, centre
             Mos("nmos", "tail", "NBIAS", "VSS", **unit),              # sink, half
             Mos("nmos", "VSS", "VSS", "VSS", **unit)]                 # dummy
-    pmos = [Mos("pmos", "pdiode", "pdiode", "VDD", 10, 1, 2)]
+    pmos = [Mos("pmos", "pdiode", "pdiode", "VDD", 2, 1)]
     exits = {"tail": "right", "IREF": "left", "NBIAS": "left", "pdiode": "left"}
     return Strip(d, nmos, pmos, tracks_of(nmos, pmos), exits)
 
@@ -452,7 +437,7 @@ def integrator_strip(d):
     tracks = tracks_of(nmos, pmos, last=["VSS", "SUM", "VSS#2"])
     exits = {"INT_RST": "left", "STARTED": "left", "VCM": "left", "steer": "left", "dump": "left",
              "tail": "right", "SUM": "right", "VSS": "both", "VSS#2": "both", "ramp": "both",
-             "i_mid": "left", "PBIAS": "left"}
+             "i_x": "left", "PBIAS": "left"}
     return Strip(d, nmos, pmos, tracks, exits)
 
 
@@ -474,7 +459,7 @@ def hold_strip(d):
             + amp_p)
     tracks = tracks_of(nmos, pmos, last=["VSS", "TOP", "VSS#2"])
     exits = {"HOLD": "left", "VCM": "left", "HELD": "left", "TOP": "right", "VSS": "both",
-             "VSS#2": "both", "ramp": "left", "BOT": "right", "h_mid": "left", "PBIAS": "left"}
+             "VSS#2": "both", "ramp": "left", "BOT": "right", "h_x": "left", "PBIAS": "left"}
     return Strip(d, nmos, pmos, tracks, exits)
 
 
@@ -586,7 +571,7 @@ def build():
     # LEFT CORRIDOR: SUPPLIES ON METAL2, SIGNALS ON METAL4
     vss_x, vdd_x = (0.4, 2.4), (3.0, 5.0)
     left = Lanes(d, 5.8, ["START", "STOP", "CLR", "STARTED", "STOPPED", "steer", "dump", "IREF",
-                          "NBIAS", "pdiode", "PBIAS", "VCM", "INT_RST", "i_mid", "ramp", "HOLD", "HELD", "h_mid"])
+                          "NBIAS", "pdiode", "PBIAS", "VCM", "INT_RST", "i_x", "ramp", "HOLD", "HELD", "h_x"])
     x0 = snap(left.right + 1.0)
 
     # STRIPS, BOTTOM TO TOP
@@ -650,18 +635,18 @@ def build():
 
     # MILLER PAIRS, RZERO BETWEEN ITS CAPACITOR AND THE CORRIDOR
     y_base = 43.0
-    for r_zero, c_miller, x_net, out in ((r_zero_i, c_miller_i, "i_mid", "ramp"), (r_zero_h, c_miller_h, "h_mid", "HELD")):
+    for r_zero, c_miller, x_net, out in ((r_zero_i, c_miller_i, "i_x", "ramp"), (r_zero_h, c_miller_h, "h_x", "HELD")):
         while not (left.free(x_net, y_base - 0.28, -3.0, 0.7) and left.free(out, y_base + 6.0, -5.0, 0.7)):
             y_base = snap(y_base + 0.2)
         r_zero.draw(-3.0, y_base)
-        c_miller.draw(-6.0 - OTA["cmiller"]["w"], y_base + 2.0)
+        c_miller.draw(-26.0, y_base + 2.0)
         (x_a, y_a), (x_b, y_b) = r_zero.heads()
         d.via(x_a, y_a, 1, 3)
         left.join(x_net, y_a, x_a)
         d.via(x_b, y_b, 1, 3)
         d.wire(3, c_miller.top(y_b), y_b, x_b, y_b)
         left.join(out, y_base + 6.0, c_miller.bottom(y_base + 6.0))
-        y_base = snap(y_base + OTA["cmiller"]["w"] + 5.0)
+        y_base = snap(y_base + 25.0)
 
     # CINT AND CH RIGHT OF THE CORRIDOR, TOP PLATES LEVEL WITH SUM AND TOP
     x_caps = snap(right.right + 3.0)

@@ -10,6 +10,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.transfer import worst
 
 LIMITS = "signoff/brevflight.limits.toml"
+CORE_SCHEMATICS = ("circuits/t2v_core.spice", "circuits/integrator.spice", "circuits/sample_hold.spice")
+
+
+def netlist(deck_text):
+    """Which netlist of the drawn core a deck simulates: the extracted one unless it includes a schematic of it."""
+    if any(f".include {path}" in deck_text for path in CORE_SCHEMATICS):
+        return "schematic"
+    if ".include circuits/brevflight.spice" in deck_text or "t2v_core" in deck_text:
+        return "extracted core"
+    return "schematic"
 
 
 def main():
@@ -19,7 +29,9 @@ def main():
     args = parser.parse_args()
 
     rows = tomllib.loads(Path(LIMITS).read_text())["spec"]
-    project = tomllib.loads(Path("signoff/brevflight.toml").read_text()).get("spec", [])
+    config = tomllib.loads(Path("signoff/brevflight.toml").read_text())
+    project = config.get("spec", [])
+    decks = {bench["name"]: Path(bench["deck"]).read_text() for bench in config.get("bench", []) if "deck" in bench}
     verdicts = {}
     for line in (Path(args.run) / "spec" / "table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -30,11 +42,12 @@ def main():
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append(record)
 
-    print(f"From `{args.command}` ({Path(args.run) / 'spec'}), every figure on the schematic netlists.")
+    print(f"From `{args.command}` ({Path(args.run) / 'spec'}).")
     print("The corner is where the row has the least margin. A row with no figure was not built yet.")
+    print("The netlist column says whether the bench simulates the extracted t2v_core (every other block from its schematic) or schematics only.")
     print()
-    print("| row | limit | worst | corner | signoff's verdict |")
-    print("| --- | --- | --- | --- | --- |")
+    print("| row | limit | worst | corner | netlist | signoff's verdict |")
+    print("| --- | --- | --- | --- | --- | --- |")
     for row in rows + project:
         limit = ", ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most"))
                             if key in row)
@@ -50,11 +63,13 @@ def main():
             except ValueError:
                 sys.exit(f"{row['name']}: garbled value {record['value']!r} at {record['where']}")
         verdict = verdicts.get(row.get("about", ""), "not in the run's table")
+        bench = row["figure"].split(".")[0]
+        source = netlist(decks[bench]) if bench in decks else ""
         if not numbers:
-            print(f"| {row['name']} | {limit} {unit} | none | | {verdict} |")
+            print(f"| {row['name']} | {limit} {unit} | none | | {source} | {verdict} |")
             continue
         (corner, _), value = worst(numbers, limit_min=row.get("min"), limit_max=row.get("max"))
-        print(f"| {row['name']} | {limit} {unit} | {value:g} | {corner} | {verdict} |")
+        print(f"| {row['name']} | {limit} {unit} | {value:g} | {corner} | {source} | {verdict} |")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import argparse
 AMPLITUDE = 0.010            # V, 20 mVpp
 HALF_PERIOD = 100e-9         # 5 MHz
 EDGE = 200e-12
-FIRST_START = 310e-9        # on a rising CLK edge
+FIRST_START = 210e-9        # on a rising CLK edge
 INTERVAL = 20e-9
 PULSE = 4e-9
 SHOT_SPACING = 400e-9

@@ -14,8 +14,9 @@ CORNERS = ("tt_1p20V_27C", "ss_1p14V_0C", "ff_1p26V_70C")
 INTERVALS_NS = tuple(range(2, 31))
 CHAIN_INTERVALS_NS = (2, 5, 10, 20, 30)
 SHOTS_PER_DECK = 8
-FIRST_START_NS = 300
+FIRST_START_NS = 200
 SHOT_SPACING_NS = 400
+DONE_AFTER_START_NS = 310   # the sequence ends a fixed time after START at every interval
 STOP_DELAY_NS = 0   # FE_OUT rises exactly one interval after START, as in the chain
 
 DECK_HEAD = """sweep_{index}: intervals of {names} ns through the whole converter
@@ -60,7 +61,7 @@ def deck(index, intervals):
         at = FIRST_START_NS + shot * SHOT_SPACING_NS
         pulse(start, at, 0, "{vdd}")
         pulse(stop, at + interval + STOP_DELAY_NS, 0.3, 0.95)
-    end = FIRST_START_NS + len(intervals) * SHOT_SPACING_NS
+    end = FIRST_START_NS + (len(intervals) - 1) * SHOT_SPACING_NS + DONE_AFTER_START_NS + 20
     return DECK_HEAD.format(index=index, names=" ".join(str(t) for t in intervals),
                             start=" ".join(start), stop=" ".join(stop), end=end, last=end - 10)
 

@@ -51,3 +51,15 @@ def test_garbled_value_fails(tmp_path):
     result = place_values(tmp_path, "garbled", "code_max", "code", [("ff_1p26V_70C", "9x41")])
     assert result.returncode != 0
     assert "garbled" in result.stderr
+
+
+@pytest.mark.parametrize("deck, expected", [
+    (".include circuits/brevflight.spice\n", "extracted core"),
+    ("Xcore iref start stop clr vcm int_rst hold held started stopped vdd 0 t2v_core\n", "extracted core"),
+    (".include circuits/integrator.spice\n.include circuits/sample_hold.spice\n", "schematic"),
+    (".include circuits/sar_dac.spice\n", "schematic"),
+])
+def test_netlist_of_a_deck(deck, expected):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import results_table
+    assert results_table.netlist(deck) == expected
