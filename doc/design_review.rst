@@ -132,8 +132,8 @@ The findings below come from that reading and from the netlists and waveforms of
    * - DR-19
      - The OTA's open-loop gain was about 55 dB against 60 in the budget, its tail left saturation at ss, and HELD moved 1.3 to 1.8 LSB after the DAC stopped sampling at ss and ff.
      - minor
-     - The OTA is now a folded-mirror first stage with a PMOS second stage, and every PMOS on PBIAS runs at 1 uA/um (doc/notes/ota-gain-and-settling.rst). It gives at least 66 dB and 65 mV of saturation margin at the three corners, and the light-load ringing is gone. Hold settling is a row at 0.5 LSB, which the new OTA still misses on the extracted core because of a slow tail after the hold step (doc/notes/hold-settle-doublet.rst).
-     - rows ota_gain and ota_saturation (benches/ota_op.sp). hold_settle (shot10) is still open and on the pending list.
+     - The OTA must reach 60 dB with every device 50 mV into saturation, and hold settling is a row at 0.5 LSB. A folded-mirror OTA with a PMOS second stage reached 66 dB and 65 mV, but with it a supply edge before the DAC's sampling ends moved the code by 20 LSB, so it was not kept (doc/notes/ota-gain-and-settling.rst, doc/notes/hold-settle-doublet.rst). The held voltage is now read before the DAC's switches open.
+     - still open and on the pending list: rows ota_gain and ota_saturation (benches/ota_op.sp) and hold_settle (shot10).
    * - DR-20
      - Probes of inner nets (xdut.sum, xdut.ramp) would vanish under the flat extracted core.
      - minor
@@ -144,6 +144,42 @@ The findings below come from that reading and from the netlists and waveforms of
      - serious
      - SAMPLE stays high between conversions and in reset, so the DAC tracks HELD with its top plate at VCM and every sampling starts from the same state.
      - row history (the same 20 ns interval after a 2 ns and after a 30 ns shot, within 1 LSB at every corner), and the logic testbench.
+
+Changes to the plan
+-------------------
+
+The plan was changed in the places below while the first whole circuit was brought up.
+No limit was eased by any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failing case
+     - change
+     - covered by
+   * - After a conversion the sample-and-hold went back to track only at DONE. Its amplifier then slewed from the held level back to VCM for about 100 ns and pulled the integrator's reset level 3.5 mV low at the next START (shot10, ss_1p14V_0C).
+     - HOLD falls one cycle after SAMPLE, so the sample-and-hold settles during the conversion. CLR and INT_RST fall one cycle after DONE as before.
+     - shot10 (ramp_start_spread_lsb), the logic testbench.
+   * - ngspice cannot restart the co-simulated logic after a reset, so the ripple bench could not run its placed shots as separate transients in one deck.
+     - The ripple bench runs a warm-up shot, a clean shot and ten placed shots in one transient, 400 ns apart, each START on a rising CLK edge. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
+     - rows ripple_shift and ripple_placement, benches/ripple_wave.spice and its generator scripts/ripple_wave.py.
+   * - The power bench with two shots, 1 nH in the supply and the default tolerance ran for more than 20 core-minutes without finishing.
+     - The power bench averages one 1 us period that starts with a 20 ns shot and feeds VDD through 1 ohm without the 1 nH, which changes no average. It then took 12.6 core-minutes at tt (a direct ngspice run of the deck). A relative tolerance of 1e-3 failed with a time step too small during power-up.
+     - row power.
+   * - No operating point exists for a circuit with latches whose logic inputs are unknown, and the bench reference takes 300 ns to charge the 1 pF across IREF.
+     - Every whole-chip bench powers up from zero in 10 ns, with IREF and the bias nodes started near their level.
+     - benches/fixture.spice, the first shot of every bench.
+
+Open findings
+-------------
+
+These were seen in the runs of the drawn core and are not resolved yet.
+
+- The OTA's open-loop gain is 46.7 to 51.6 dB against the 60 dB of the plan, and the PMOS devices on PBIAS leave saturation at ss_1p14V_0C. The only design that fixed both here made the hold amplifier sensitive to the supply (DR-19).
+- Read before the DAC's switches open and again 15 ns later, HELD moves by 2.0 LSB at ff_1p26V_70C and 1.06 LSB at tt_1p20V_27C (0.05 at ss_1p14V_0C), so hold_settle misses its 0.5 LSB.
+- The transfer curve at ss bows by up to 4 LSB between the chain's five intervals, because the sample-and-hold has not recovered from the ramp when HOLD comes (doc/notes/linearity-hold-settling-ss.rst).
+- The rms time noise estimate meets the 40 ps stretch row with little margin, and the comparator is its largest term.
 
 Changes to the plan
 -------------------

@@ -2,7 +2,7 @@ Slow tail of the held voltage with the folded-mirror OTA
 ========================================================
 
 The hold_settle row reads HELD when the DAC's sampling ends and again 15 ns later.
-With the folded-mirror OTA and the extracted t2v_core it misses its 0.5 LSB.
+With the folded-mirror OTA and the extracted t2v_core it missed its 0.5 LSB.
 
 Failure
 -------
@@ -24,7 +24,7 @@ Measure
 
 The bench first read HELD where SAMPLE crossed half the supply.
 By then the DAC's switches have begun to open, and their release kick had already moved HELD by about 0.8 mV, so most of the figure was the edge itself.
-The bench now reads HELD where SAMPLE has fallen by a tenth, before any switch opens, and this is kept.
+The bench now reads HELD where SAMPLE has fallen by a tenth, before any switch opens.
 
 Cause
 -----
@@ -44,5 +44,5 @@ The doublet was not separated in a block run, so this cause is read from the wav
 Status
 ------
 
-Open, and on the pending list.
-Candidates are a faster mirror path (shorter mirror devices, or a smaller PMOS mirror at a higher current density), a lower loop crossing so that the doublet lies above it, or a longer DAC sampling phase.
+The folded-mirror OTA was not kept (see the note on gain, saturation and settling of the OTA), and hold_settle stays on the pending list with the figures of the two-stage OTA.
+A later gain stage must settle without such a tail, for example with a faster mirror path (shorter mirror devices, or a smaller PMOS mirror at a higher current density) or with the mirror pole well above the loop's crossing.

@@ -99,3 +99,24 @@ A lower transconductance in the NMOS mirrors (4 um wide, 2 um long) keeps 67 dB 
 
 power.power_mw at tt_1p20V_27C is 0.62 mW, up from 0.42 mW, against a limit of 1.0.
 droop (0.43 mV at ff_1p26V_70C) and history (0 LSB at tt_1p20V_27C) are still met.
+
+Outcome
+-------
+
+The folded-mirror OTA was not kept, and the two-stage OTA with the NMOS mirror load, the NMOS drive and PBIAS devices at 5 uA/um is back in the core.
+The whole circuit with the new OTA failed three rows that the old one meets, all on the extracted core.
+
+====================================================  ===========================  ===========
+run                                                   figure                       limit
+====================================================  ===========================  ===========
+``signoff sim ... ripple --corner ff_1p26V_70C``      ripple_shift 20 LSB          at most 4
+``signoff sim ... ripple --corner ss_1p14V_0C``       ripple_shift 19 LSB          at most 4
+``signoff sim ... chain --corner ss_1p14V_0C``        sum_headroom 0.2798 V        at least 0.28
+``signoff sim ... shot10 --corner ff_1p26V_70C``      hold_settle 2.23 LSB         at most 0.5
+``signoff sim ... noise --corner tt_1p20V_27C``       time_noise 42.7 ps           40 (stretch)
+====================================================  ===========================  ===========
+
+The ripple shift came almost entirely from the edges placed 2 ns before the DAC's sampling ends (19 and 20 LSB for either polarity), where the old OTA gives 3.
+The PMOS drive has its source on VDD, so a supply edge reaches HELD directly, and the slow tail after the hold step (the note on the slow tail of the held voltage) leaves the loop no time to pull it back before the DAC samples.
+A design that keeps the gain must therefore keep an NMOS output device, or feed the PMOS drive through a supply filter, and settle fast enough in hold.
+The rows ota_gain and ota_saturation stay on the pending list with the figures of the old OTA.

@@ -17,45 +17,74 @@ It is transistor-level IP on IHP SG13G2 with 1.2 V sg13_lv devices, for a supply
                                                                                              CODE[9:0], DONE, NORET, OVERRUN
 ```
 
+Bias, gating, the integrator and the sample-and-hold are drawn as one cell, t2v_core (17,869 um2, doc/t2v_core.png), with both OTA input pairs and the sink mirror in common-centroid rows and SUM and the hold amplifier's TOP shielded by VSS.
+Every bench of the whole converter simulates the cell's extracted netlist (capacitance only), and signoff/t2v_core.toml signs the cell off on its own with DRC, LVS and a short bench of the core.
+
 ## Results
 
-From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone), every figure on the schematic netlists.
+From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone at commit f1d90e4).
 The corner is where the row has the least margin. A row with no figure was not built yet.
+The netlist column says whether the bench simulates the extracted t2v_core (every other block from its schematic) or schematics only.
 
-| row | limit | worst | corner | signoff's verdict |
-| --- | --- | --- | --- | --- |
-| function_tt | at least 200, at most 500 code | 292 | tt_1p20V_27C | met on the schematic |
-| function | at least 200, at most 500 code | 263 | ss_1p14V_0C | met on the schematic |
-| monotonic | at least 1  | 1 | tt_1p20V_27C | met on the schematic |
-| fit_error_tt | at most 3 LSB | 0.306 | tt_1p20V_27C | met on the schematic |
-| fit_error | at most 6 LSB | 1.053 | ss_1p14V_0C | met on the schematic |
-| slope | at least 23.8, at most 32.2 codes/ns | 24.9255 | ss_1p14V_0C | met on the schematic |
-| code_min | at least 16 code | 64 | ss_1p14V_0C | met on the schematic |
-| code_max | at most 1007 code | 941 | ff_1p26V_70C | met on the schematic |
-| code_min_mismatch | at least 16 code | 47.3837 | ss_1p14V_0C, 3sigma of 10 samples | met on the schematic |
-| code_max_mismatch | at most 1007 code | 978.043 | ff_1p26V_70C, 3sigma of 10 samples | met on the schematic |
-| ripple_shift | at most 4 LSB | 5 | ff_1p26V_70C | missed on the schematic |
-| droop | at most 0.7 mV | 0.0384 | ff_1p26V_70C | met on the schematic |
-| ext_stop | at most 6 LSB | 2 | tt_1p20V_27C | met on the schematic |
-| power | at most 1 mW | 0.418663 | tt_1p20V_27C | met on the schematic |
-| stability_integrator | at least 60 deg | 96.5394 | ff_1p26V_70C | met on the schematic |
-| stability_hold | at least 60 deg | 65.6885 | ff_1p26V_70C | met on the schematic |
-| model_agreement | at most 2 LSB | none | | not measured |
-| model_inl | at most 1.5 (stretch) LSB | none | | not measured (stretch) |
-| time_noise | at most 40 (stretch) ps | 39.8324 | tt_1p20V_27C | met on the schematic (stretch) |
-| logic_bench | at most 0 count | none | | not measured |
-| flow_setup_slack | at least 0 ns | none | | not measured |
-| flow_hold_slack | at least 0 ns | none | | not measured |
-| flow_violations | at most 0 count | none | | not measured |
-| ripple_pin_step | at least 19 mV | 16.241 | ss_1p14V_0C | missed on the schematic |
-| ripple_placement | at most 0.5 ns | 0.13 | ss_1p14V_0C | met on the schematic |
+| row | limit | worst | corner | netlist | signoff's verdict |
+| --- | --- | --- | --- | --- | --- |
+| function_tt | at least 200, at most 500 code | 285 | tt_1p20V_27C | extracted core | met on the schematic |
+| function | at least 200, at most 500 code | 257 | ss_1p14V_0C | extracted core | met on the schematic |
+| monotonic | at least 1  | 1 | tt_1p20V_27C | extracted core | met on the schematic |
+| fit_error_tt | at most 3 LSB | 0.236 | tt_1p20V_27C | extracted core | met on the schematic |
+| fit_error | at most 6 LSB | 1.791 | ff_1p26V_70C | extracted core | met on the schematic |
+| slope | at least 23.8, at most 32.2 codes/ns | 24.5885 | ss_1p14V_0C | extracted core | met on the schematic |
+| code_min | at least 16 code | 60 | ss_1p14V_0C | extracted core | met on the schematic |
+| code_max | at most 1007 code | 929 | ff_1p26V_70C | extracted core | met on the schematic |
+| code_min_mismatch | at least 16 code | 42.3957 | ss_1p14V_0C, 3sigma of 10 samples | extracted core | met on the schematic |
+| code_max_mismatch | at most 1007 code | 956.098 | ff_1p26V_70C, 3sigma of 10 samples | extracted core | met on the schematic |
+| ripple_shift | at most 4 LSB | 4 | ss_1p14V_0C | extracted core | met on the schematic |
+| droop | at most 0.7 mV | 0.0621 | ff_1p26V_70C | extracted core | met on the schematic |
+| ext_stop | at most 6 LSB | 2 | ss_1p14V_0C | extracted core | met on the schematic |
+| power | at most 1 mW | 0.420322 | tt_1p20V_27C | extracted core | met on the schematic |
+| stability_integrator | at least 60 deg | 97.9604 | ff_1p26V_70C | schematic | met on the schematic |
+| stability_hold | at least 60 deg | 66.3981 | ff_1p26V_70C | schematic | met on the schematic |
+| model_agreement | at most 2 LSB | none | |  | not measured |
+| model_inl | at most 1.5 (stretch) LSB | none | |  | not measured (stretch) |
+| time_noise | at most 40 (stretch) ps | 39.676 | tt_1p20V_27C | schematic | met on the schematic (stretch) |
+| logic_bench | at most 0 count | none | |  | not measured |
+| flow_setup_slack | at least 0 ns | none | |  | not measured |
+| flow_hold_slack | at least 0 ns | none | |  | not measured |
+| flow_violations | at most 0 count | none | |  | not measured |
+| ripple_pin_step | at least 19 mV | 20.195 | ss_1p14V_0C | extracted core | met on the schematic |
+| ripple_placement | at most 0.5 ns | 0.075 | ff_1p26V_70C | extracted core | met on the schematic |
+| history | at most 1 LSB | 0 | tt_1p20V_27C | extracted core | met on the schematic |
+| hold_settle | at most 0.5 LSB | 1.9972 | ff_1p26V_70C | extracted core | missed on the schematic |
+| reset_level | at most 1 LSB | 0.4942 | ss_1p14V_0C | extracted core | met on the schematic |
+| sum_headroom | at least 0.28 V | 0.298494 | ff_1p26V_70C | extracted core | met on the schematic |
+| ota_gain | at least 60 dB | 46.7369 | ss_1p14V_0C | schematic | missed on the schematic |
+| ota_saturation | at least 50 mV | -34.298 | ss_1p14V_0C | schematic | missed on the schematic |
+| dac_dnl_mismatch | at most 1 LSB | 0.347454 | tt_1p20V_27C, 3sigma of 10 samples | schematic | met on the schematic |
 
-Not built yet, and listed in signoff/pending: the real-number model, the logic's command bench in the sign-off run, the OpenROAD flow of the logic, and the drawn core.
-Every figure above is from schematic netlists with estimated wire loads, including fit_error_tt and droop, which the specification holds on the extracted core.
-The transfer curve at the three corners is in doc/transfer.png (scripts/plot_transfer.py over the same run).
+Not built yet, and listed in signoff/pending: the real-number model, the logic's command bench in the sign-off run and the OpenROAD flow of the logic.
+ota_gain, ota_saturation and hold_settle are missed and stay on the pending list with their reasons.
+signoff prints "met on the schematic" for every row, because the blocks around the core are schematics; the netlist column gives what each bench simulated.
+The same CI run signed off the drawn core alone (`signoff run signoff/t2v_core.toml`, SIGNOFF PASS): zero DRC errors, an LVS match, held_rate 12.01 mV/ns (ss_1p14V_0C) to 15.88 mV/ns (ff_1p26V_70C) against 11.9 to 16.1, and the planted fault ota_pair_gate_swapped caught.
+The planted circuit fault comparator_inputs_swapped was caught by function_tt.
 
-CI's wall time: `bash .ci/run` took 1774 s (29.6 minutes) on a fresh clone with an empty HOME, on this 8-core machine. The sign-off run's spec check took 1511 s and the planted fault 255 s. The longest decks are the ripple bench (about 17 core-minutes a corner) and the power bench with the logic as kit cells (about 13 core-minutes).
-Its last line was SIGNOFF OPEN: everything that failed is listed in signoff/pending, so nothing is signed off yet.
+CI's time: `bash .ci/run` took 2129 s (35.5 minutes) of wall time and 190 core-minutes (11374 s user and 50 s system time) on a fresh clone with an empty HOME, on this 8-core machine with 8 simulations at a time.
+The sign-off run's spec check took 1788 s and its planted fault 301 s.
+This misses the budget of 150 core-minutes for the sign-off run.
+The runs that cost most, as summed from the run folders' time stamps (one thread a run):
+
+| bench | runs | minutes |
+| --- | --- | --- |
+| ripple | 3 | 54.4 |
+| chain | 3 | 29.1 |
+| ends_short | 10 | 23.4 |
+| ends_long | 10 | 21.8 |
+| history | 3 | 19.2 |
+| shot10 | 3 | 17.7 |
+| power | 1 | 11.9 |
+| all others | 34 | 6.8 |
+
+With 3 simulations at a time on the same machine, shot10 took 4.2 minutes at tt and chain 7.1 minutes at ss (`signoff run -j 3` at commit 7386bf9, whose decks were 100 ns longer at the start and longer at the end), against 5.9 and 9.1 minutes for the same two runs here.
+A run takes longer with all 8 CPUs busy, so the figure on a 2-core machine is expected to be lower, but that was not measured.
 
 ## Running it
 
@@ -64,9 +93,12 @@ The kit (IHP SG13G2 under `PDK_ROOT`), ngspice 45, Icarus Verilog, Yosys and `si
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ```
-python3 -m pip install numpy pytest matplotlib
+python3 -m pip install numpy pytest matplotlib gdstk
+make layout     # draws t2v_core into build/layout/t2v_core.gds and its picture into doc/t2v_core.png
 make shot       # one 10 ns shot through the whole converter at tt_1p20V_27C, prints its code
 make check      # pytest, the logic testbench and signoff run on every configuration in signoff/
+make sweep      # every whole nanosecond from 2 to 30 ns at the three corners, outside CI
+make crossings  # the short block benches at five crossing corners, outside CI
 ```
 
 `bash .ci/run` installs what it needs and runs `make check`, as CI does.
@@ -80,7 +112,9 @@ make check      # pytest, the logic testbench and signoff run on every configura
 | synth/ | Yosys script and the netlist writer that give the logic as kit cells for the power bench |
 | benches/ | plain ngspice decks, one for each bench of signoff/brevflight.toml |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (`make sizing`) |
+| layout/ | the script that draws t2v_core from the kit's PCells, one at a time |
 | measure/ | line fit, monotonicity and worst-case pick used by the benches |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the whole converter, and t2v_core as a drawn cell), the locked limits and the pending list |
 | tests/ | pytest tests, the logic testbench, test cases and planted faults |
-| doc/ | design review, datasheet and design notes |
+| scripts/ | the ripple wave writer, the sweep, and the results table below |
+| doc/ | design review, datasheet, linearity and crossing records, design notes |
