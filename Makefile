@@ -76,7 +76,7 @@ crossings: all
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
 	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/extended/crossings.toml $$0 --corner $$1 \
 	        --out build/crossings/runs/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
-	grep -H " = " build/crossings/*.log > build/crossings/summary.txt
+	grep -H "^row " build/crossings/*.log > build/crossings/summary.txt
 
 clean:
 	rm -rf build

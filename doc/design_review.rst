@@ -112,8 +112,8 @@ The findings below come from that reading and from the netlists and waveforms of
    * - DR-15
      - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
      - serious
-     - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff). The sign-off run is held under 150 core-minutes and its time is recorded in the README.
-     - the CI log and the README's record.
+     - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff), every whole-circuit bench gives its first START 200 ns after power-up instead of 300 ns, and each deck ends 20 ns after its last DONE. The sign-off run should stay under 150 core-minutes.
+     - still open: the CI run at commit f1d90e4 took 190 core-minutes with 8 simulations at a time (the README's record), over the budget.
    * - DR-16
      - A power bench that reads the flow's netlist finds no file in a fresh clone, because benches share no results.
      - serious
