@@ -64,3 +64,9 @@ Every figure here comes from development decks with the sweep's timing on the sc
 
 Note that a run with mismatch samples draws the copy and the bias diode apart, so IREF steps by their difference when the switch opens and settles over the 100 ns before the first START.
 No sample run has been made with the new fixture.
+
+Later change
+------------
+
+To save CPU time in the sign-off run, every whole-circuit testbench now opens the switch at 100 ns, releases RST_N at 150 ns and gives the first START at 200 ns.
+The first shot of each sweep deck is then off again by 1 to 1.5 LSB (the linearity record), and shot10's ramp_start_spread_lsb reads 0.49 LSB at ss_1p14V_0C.
