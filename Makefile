@@ -1,5 +1,7 @@
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+# At most four simulations at once. With eight at once on an 8-core machine every run took
+# about 1.4 times the CPU time that it takes with three, which the core-minute budget pays for.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp

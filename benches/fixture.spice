@@ -16,8 +16,9 @@ Ciref iref 0 1p
 * IREF START-UP
 * A copy of the bias diode holds IREF at the corner's own level until 100 ns. Without it the
 * supply ramp leaves NBIAS up to 35 mV off, which settles with about 60 ns and moved a first
-* shot at 300 ns by 1 to 3 LSB. With the first START at 200 ns the first shot can still read
-* up to 1.5 LSB off. A chip has microseconds of power-up for this.
+* shot at 300 ns by 1 to 3 LSB. With the copy released at 100 ns, a first START at 200 ns
+* still read up to 1.5 LSB off, so the measured benches give their first START at 300 ns.
+* Idle time costs little against a conversion. A chip has microseconds of power-up for this.
 Iref_copy 0 iref_copy 10u
 XMiref_copy iref_copy iref_copy 0 0 sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ same device as the bias diode
 Riref_copy iref_copy 0 10meg

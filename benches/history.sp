@@ -5,19 +5,19 @@ history: the same 20 ns interval after a 2 ns shot and after a 30 ns shot
 .include benches/fixture.spice
 
 * SHOTS OF 2, 20, 30 AND 20 NS, 400 NS APART
-Vstart start_src 0 pwl(0 0 200n 0 200.2n {vdd} 204n {vdd} 204.2n 0 600n 0 600.2n {vdd} 604n {vdd} 604.2n 0
-+ 1000n 0 1000.2n {vdd} 1004n {vdd} 1004.2n 0 1400n 0 1400.2n {vdd} 1404n {vdd} 1404.2n 0)
-Vfe fe_src 0 pwl(0 0.3 202n 0.3 202.2n 0.95 206n 0.95 206.2n 0.3 620n 0.3 620.2n 0.95 624n 0.95 624.2n 0.3
-+ 1030n 0.3 1030.2n 0.95 1034n 0.95 1034.2n 0.3 1420n 0.3 1420.2n 0.95 1424n 0.95 1424.2n 0.3)
+Vstart start_src 0 pwl(0 0 300n 0 300.2n {vdd} 304n {vdd} 304.2n 0 700n 0 700.2n {vdd} 704n {vdd} 704.2n 0
++ 1100n 0 1100.2n {vdd} 1104n {vdd} 1104.2n 0 1500n 0 1500.2n {vdd} 1504n {vdd} 1504.2n 0)
+Vfe fe_src 0 pwl(0 0.3 302n 0.3 302.2n 0.95 306n 0.95 306.2n 0.3 720n 0.3 720.2n 0.95 724n 0.95 724.2n 0.3
++ 1130n 0.3 1130.2n 0.95 1134n 0.95 1134.2n 0.3 1520n 0.3 1520.2n 0.95 1524n 0.95 1524.2n 0.3)
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 1730n
+.tran 1n 1830n
 .save v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=1725n
+meas tran vdd_end find v(vdd) at=1825n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 

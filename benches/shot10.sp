@@ -6,18 +6,18 @@ shot10: a shot without STOP, then 10 ns by discriminator and 10 ns by STOP_EXT
 .include benches/fixture.spice
 
 * SHOTS, START 4 NS WIDE
-Vstart start_src 0 pwl(0 0 200n 0 200.2n {vdd} 204n {vdd} 204.2n 0 600n 0 600.2n {vdd} 604n {vdd} 604.2n 0 1040n 0 1040.2n {vdd} 1044n {vdd} 1044.2n 0)
-Vfe fe_src 0 pwl(0 0.3 610n 0.3 610.2n 0.95 614n 0.95 614.2n 0.3)
-Vsel sel_src 0 pwl(0 0 990n 0 990.2n {vdd})
-Vext ext_src 0 pwl(0 0 1050n 0 1050.2n {vdd} 1054n {vdd} 1054.2n 0)
+Vstart start_src 0 pwl(0 0 300n 0 300.2n {vdd} 304n {vdd} 304.2n 0 700n 0 700.2n {vdd} 704n {vdd} 704.2n 0 1140n 0 1140.2n {vdd} 1144n {vdd} 1144.2n 0)
+Vfe fe_src 0 pwl(0 0.3 710n 0.3 710.2n 0.95 714n 0.95 714.2n 0.3)
+Vsel sel_src 0 pwl(0 0 1090n 0 1090.2n {vdd})
+Vext ext_src 0 pwl(0 0 1150n 0 1150.2n {vdd} 1154n {vdd} 1154.2n 0)
 
-.tran 1n 1370n
+.tran 1n 1470n
 .save v(vdd) v(done) v(noret) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.xcore.ramp) v(xdut.held) v(xdut.sample)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=1365n
+meas tran vdd_end find v(vdd) at=1465n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 
@@ -43,9 +43,9 @@ let noret_flag = noret_first gt half
 echo "noret_no_stop = $&noret_flag"
 
 * INTEGRATOR AT EACH START
-meas tran ramp_start1 find v(xdut.xcore.ramp) at=199.9n
-meas tran ramp_start2 find v(xdut.xcore.ramp) at=599.9n
-meas tran ramp_start3 find v(xdut.xcore.ramp) at=1039.9n
+meas tran ramp_start1 find v(xdut.xcore.ramp) at=299.9n
+meas tran ramp_start2 find v(xdut.xcore.ramp) at=699.9n
+meas tran ramp_start3 find v(xdut.xcore.ramp) at=1139.9n
 let highest = ramp_start1
 let lowest = ramp_start1
 if ramp_start2 > highest

@@ -45,8 +45,8 @@ def test_deck_places_stop_one_interval_after_start():
     text = sweep.deck(0, (2, 9))
     start = re.search(r"Vstart start_src 0 pwl\((.*)\)", text).group(1).split()
     stop = re.search(r"Vfe fe_src 0 pwl\((.*)\)", text).group(1).split()
-    assert start[2] == "200n" and stop[2] == "202n"
-    assert start[10] == "600n" and stop[10] == "609n"
+    assert start[2] == "300n" and stop[2] == "302n"
+    assert start[10] == "700n" and stop[10] == "709n"
     assert "foreach interval 2 9" in text
 
 
