@@ -7,6 +7,9 @@ Xschmitt_ext STOP_EXT ext_s VDD VSS schmitt
 Xmux_start start_s VSS VSS start_g VDD VSS stop_mux
 Xmux_stop fe_s ext_s EXT_SEL stop_g VDD VSS stop_mux
 
+* SUPPLY DECOUPLING
+Xdecap VDD VSS decap
+
 * TIME TO VOLTAGE
 Xcore IREF start_g stop_g clr VCM int_rst hold held started stopped VDD VSS t2v_core
 
