@@ -13,13 +13,13 @@ Vfe fe_src 0 pwl(0 0.3 302n 0.3 302.2n 0.95 306n 0.95 306.2n 0.3 705n 0.3 705.2n
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 2230n
+.tran 1n 2250n
 .save v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.xcore.sum) v(xdut.held) v(xdut.hold)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=2225n
+meas tran vdd_end find v(vdd) at=2245n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 let sum_lowest = 1

@@ -9,12 +9,12 @@ Vfe fe_src 0 pwl(0 0.3 330n 0.3 330.2n 0.95 334n 0.95 334.2n 0.3)
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 630n
+.tran 1n 650n
 .save v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=625n
+meas tran vdd_end find v(vdd) at=645n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 meas tran tdone when v(done)=$&half rise=1

@@ -15,13 +15,13 @@ Lsupply vdd_l vdd 1n
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 4940n
+.tran 1n 4960n
 .save v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.hold) v(xdut.sample) v(xdut.cmp_clk)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=4935n
+meas tran vdd_end find v(vdd) at=4955n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 
@@ -76,10 +76,10 @@ foreach place start start hold hold sample sample msb msb middle middle
   let target_msb = tmsb
   let target_middle = tmiddle
   let placed_start = tstart + 10n
-  let placed_hold = tstart + 78.4n
-  let placed_sample = tstart + 118.4n
-  let placed_msb = tstart + 130.4n
-  let placed_middle = tstart + 210.4n
+  let placed_hold = tstart + 98.4n
+  let placed_sample = tstart + 138.4n
+  let placed_msb = tstart + 150.4n
+  let placed_middle = tstart + 230.4n
   let tedge = placed_{$place}
   let placement = abs(tedge - target_{$place}) * 1e9
   if placement > placement_worst

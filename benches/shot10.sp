@@ -11,13 +11,13 @@ Vfe fe_src 0 pwl(0 0.3 710n 0.3 710.2n 0.95 714n 0.95 714.2n 0.3)
 Vsel sel_src 0 pwl(0 0 1090n 0 1090.2n {vdd})
 Vext ext_src 0 pwl(0 0 1150n 0 1150.2n {vdd} 1154n {vdd} 1154.2n 0)
 
-.tran 1n 1470n
+.tran 1n 1490n
 .save v(vdd) v(done) v(noret) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.xcore.ramp) v(xdut.held) v(xdut.sample)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=1465n
+meas tran vdd_end find v(vdd) at=1485n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 

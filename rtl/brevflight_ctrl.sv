@@ -24,6 +24,7 @@ module brevflight_ctrl (
 
     typedef enum logic [2:0] {
         IDLE,
+        RECOVER,
         WAIT,
         SETTLE,
         TRACK,
@@ -111,7 +112,12 @@ module brevflight_ctrl (
             case (state)
                 IDLE:
                     if (started_sync)
-                        state <= WAIT;
+                        state <= RECOVER;
+
+                // One cycle more before HOLD, so the sample-and-hold has recovered
+                // from the ramp when it opens, 60 ns after the longest interval.
+                RECOVER:
+                    state <= WAIT;
 
                 WAIT: begin
                     busy    <= 1'b1;

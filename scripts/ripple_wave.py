@@ -12,15 +12,15 @@ SHOT_SPACING = 400e-9
 WINDOW_BEFORE = 50e-9        # each shot owns START - 50 ns to START + 350 ns
 
 # PLACES, FROM START ON A RISING CLK EDGE
-# HOLD rises four CLK periods and 0.4 ns of logic and buffer delay after START, SAMPLE
+# HOLD rises five CLK periods and 0.4 ns of logic and buffer delay after START, SAMPLE
 # falls two periods later and the first comparator clock half a period after that. The
 # bench measures the real times in every shot and prints how far each placed edge lies.
 PLACES = (
     ("start", 10e-9),
-    ("hold", 78.4e-9),
-    ("sample", 118.4e-9),
-    ("msb", 130.4e-9),
-    ("middle", 210.4e-9),
+    ("hold", 98.4e-9),
+    ("sample", 138.4e-9),
+    ("msb", 150.4e-9),
+    ("middle", 230.4e-9),
 )
 
 

@@ -16,7 +16,7 @@ CHAIN_INTERVALS_NS = (2, 5, 10, 20, 30)
 SHOTS_PER_DECK = 8
 FIRST_START_NS = 300
 SHOT_SPACING_NS = 400
-DONE_AFTER_START_NS = 310   # the sequence ends a fixed time after START at every interval
+DONE_AFTER_START_NS = 330   # the sequence ends a fixed time after START at every interval
 STOP_DELAY_NS = 0   # FE_OUT rises exactly one interval after START, as in the chain
 
 DECK_HEAD = """sweep_{index}: intervals of {names} ns through the whole converter

@@ -182,8 +182,8 @@ module tb_brevflight_ctrl;
         check(DONE === 1'b1, "DONE rises");
         if (done_was_high)
             check(done_fall == hold_rise, "DONE falls when HOLD rises");
-        check(hold_rise - start_time >= 60.0 && hold_rise - start_time <= 80.0,
-              $sformatf("HOLD %0.2f ns after START, 60 to 80 ns", hold_rise - start_time));
+        check(hold_rise - start_time >= 80.0 && hold_rise - start_time <= 100.0,
+              $sformatf("HOLD %0.2f ns after START, 80 to 100 ns", hold_rise - start_time));
         check(near(int_rst_rise - hold_rise, PERIOD), "INT_RST one cycle after HOLD");
         check(near(clr_rise - hold_rise, PERIOD), "CLR one cycle after HOLD");
         check(sample_rise < hold_rise, "SAMPLE already high when HOLD rises");
@@ -191,8 +191,8 @@ module tb_brevflight_ctrl;
         check(b_after_sample === 10'b10_0000_0000, "B is 1000000000 after SAMPLE");
         check(cmp_clk_pulses - pulses_before == 10,
               $sformatf("%0d CMP_CLK pulses, 10 expected", cmp_clk_pulses - pulses_before));
-        check(done_rise - start_time >= 300.0 && done_rise - start_time <= 340.0,
-              $sformatf("DONE %0.2f ns after START, 300 to 340 ns", done_rise - start_time));
+        check(done_rise - start_time >= 320.0 && done_rise - start_time <= 360.0,
+              $sformatf("DONE %0.2f ns after START, 320 to 360 ns", done_rise - start_time));
         check(STARTED === 1'b0, "STARTED cleared by CLR");
         check(CODE === expected,
               $sformatf("CODE %0d for VIN %0.5f V, %0d expected", CODE, level, expected));
