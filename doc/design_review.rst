@@ -181,75 +181,3 @@ These were seen in the runs of the drawn core and are not resolved yet.
 - The transfer curve at ss bows by up to 4 LSB between the chain's five intervals, because the sample-and-hold has not recovered from the ramp when HOLD comes (doc/notes/linearity-hold-settling-ss.rst).
 - The rms time noise estimate meets the 40 ps stretch row with little margin, and the comparator is its largest term.
 
-Changes to the plan
--------------------
-
-The plan was changed in the places below while the first whole circuit was brought up.
-No limit was eased by any of them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - failing case
-     - change
-     - covered by
-   * - After a conversion the sample-and-hold went back to track only at DONE. Its amplifier then slewed from the held level back to VCM for about 100 ns and pulled the integrator's reset level 3.5 mV low at the next START (shot10, ss_1p14V_0C).
-     - HOLD falls one cycle after SAMPLE, so the sample-and-hold settles during the conversion. CLR and INT_RST fall one cycle after DONE as before.
-     - shot10 (ramp_start_spread_lsb), the logic testbench.
-   * - ngspice cannot restart the co-simulated logic after a reset, so the ripple bench could not run its placed shots as separate transients in one deck.
-     - The ripple bench runs a warm-up shot, a clean shot and ten placed shots in one transient, 400 ns apart, each START on a rising CLK edge. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
-     - rows ripple_shift and ripple_placement, benches/ripple_wave.spice and its generator scripts/ripple_wave.py.
-   * - The power bench with two shots, 1 nH in the supply and the default tolerance ran for more than 20 core-minutes without finishing.
-     - The power bench averages one 1 us period that starts with a 20 ns shot and feeds VDD through 1 ohm without the 1 nH, which changes no average. It then took 12.6 core-minutes at tt (a direct ngspice run of the deck). A relative tolerance of 1e-3 failed with a time step too small during power-up.
-     - row power.
-   * - No operating point exists for a circuit with latches whose logic inputs are unknown, and the bench reference takes 300 ns to charge the 1 pF across IREF.
-     - Every whole-chip bench powers up from zero in 10 ns, with IREF and the bias nodes started near their level.
-     - benches/fixture.spice, the first shot of every bench.
-
-Open findings
--------------
-
-These were seen in the runs of the drawn core and are not resolved yet.
-
-- HELD creeps by about 8 mV for 15 ns after the hold step with the folded-mirror OTA, so hold_settle misses its 0.5 LSB at tt and ff on the extracted core (doc/notes/hold-settle-doublet.rst).
-- SUM dips to 0.2798 V at ss during the chain's ramps, 0.2 mV under the sum_headroom row, since the integrator loop with the new OTA crosses near 40 MHz instead of 50 MHz.
-- The rms time noise estimate is 42.7 ps at tt against the 40 ps stretch row, because the mirrors of the new OTA add their own current noise. The row is a stretch row and gates nothing.
-- The transfer curve at ss bows by up to 4 LSB between the chain's five intervals, because the sample-and-hold has not recovered from the ramp when HOLD comes (doc/notes/linearity-hold-settling-ss.rst).
-
-Changes to the plan
--------------------
-
-The plan was changed in the places below while the first whole circuit was brought up.
-No limit was eased by any of them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - failing case
-     - change
-     - covered by
-   * - After a conversion the sample-and-hold went back to track only at DONE. Its amplifier then slewed from the held level back to VCM for about 100 ns and pulled the integrator's reset level 3.5 mV low at the next START (shot10, ss_1p14V_0C).
-     - HOLD falls one cycle after SAMPLE, so the sample-and-hold settles during the conversion. CLR and INT_RST fall one cycle after DONE as before.
-     - shot10 (ramp_start_spread_lsb), the logic testbench.
-   * - ngspice cannot restart the co-simulated logic after a reset, so the ripple bench could not run its placed shots as separate transients in one deck.
-     - The ripple bench runs a warm-up shot, a clean shot and ten placed shots in one transient, 400 ns apart, each START on a rising CLK edge. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
-     - rows ripple_shift and ripple_placement, benches/ripple_wave.spice and its generator scripts/ripple_wave.py.
-   * - The power bench with two shots, 1 nH in the supply and the default tolerance ran for more than 20 core-minutes without finishing.
-     - The power bench averages one 1 us period that starts with a 20 ns shot and feeds VDD through 1 ohm without the 1 nH, which changes no average. It then took 12.6 core-minutes at tt (a direct ngspice run of the deck). A relative tolerance of 1e-3 failed with a time step too small during power-up.
-     - row power.
-   * - No operating point exists for a circuit with latches whose logic inputs are unknown, and the bench reference takes 300 ns to charge the 1 pF across IREF.
-     - Every whole-chip bench powers up from zero in 10 ns, with IREF and the bias nodes started near their level.
-     - benches/fixture.spice, the first shot of every bench.
-
-Open findings
--------------
-
-These were seen in the runs of the first whole circuit and are not resolved yet.
-
-- A ripple edge 2 ns before the DAC stops sampling moves the 20 ns code by 5 LSB at ff_1p26V_70C, against the 4 LSB of ripple_shift (4 at tt, 3 at ss). The other placed edges move it by 1 LSB or less, so the supply reaches the sampled voltage during the DAC's sampling. The path is not found yet.
-- At ss_1p14V_0C one placed edge moves the VDD pin only 16.2 mV within 1 ns, against the 19 mV of ripple_pin_step. This was not analysed yet.
-- The held voltage is still settling at the end of the DAC's two sampling cycles (shot10 prints hold_settle_lsb). The error scales with the step, so it moves the slope and not the linearity, but it misses the 0.5 LSB that DR-8 asks for.
-- The OTA's open-loop gain is about 55 dB over the output range, below the 60 dB of the plan's linearity budget, and its tail PMOS is slightly out of saturation at ss_1p14V_0C. The chain's fit error stays within the rows.
-- The rms time noise estimate meets the 40 ps stretch row at 39.8 ps (tt) with little margin, and the comparator is its largest term.
