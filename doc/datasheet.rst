@@ -20,7 +20,7 @@ Pins
    * - VDD, VSS
      - supply
      - 1.14 to 1.26 V
-     - one supply for the analog blocks and the logic
+     - one supply for the analog blocks and the logic, decoupled on the chip by 77 pF
    * - IREF
      - in
      - 10 uA into the pin
