@@ -112,7 +112,7 @@ The findings below come from that reading and from the netlists and waveforms of
    * - DR-15
      - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
      - serious
-     - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff), every whole-circuit bench gives its first START 200 ns after power-up instead of 300 ns, and each deck ends 20 ns after its last DONE. The sign-off run should stay under 150 core-minutes.
+     - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff), each deck ends 20 ns after its last DONE, and the sign-off run runs at most four simulations at once. The sign-off run should stay under 150 core-minutes.
      - still open: the CI run at commit f1d90e4 took 190 core-minutes with 8 simulations at a time (the README's record), over the budget.
    * - DR-16
      - A power bench that reads the flow's netlist finds no file in a fresh clone, because benches share no results.
@@ -170,6 +170,15 @@ No limit was eased by any of them.
    * - No operating point exists for a circuit with latches whose logic inputs are unknown, and the bench reference takes 300 ns to charge the 1 pF across IREF.
      - Every whole-chip bench powers up from zero in 10 ns, with IREF and the bias nodes started near their level.
      - benches/fixture.spice, the first shot of every bench.
+   * - At the longest intervals the sample-and-hold had not recovered from the ramp when HOLD came 70 ns after START, 40 ns after a 30 ns ramp. The sweep bowed by 3.4 LSB at ss_1p14V_0C and 1.9 LSB at ff_1p26V_70C.
+     - HOLD rises one CLK cycle later, 80 to 100 ns after START, and DONE about 330 ns after START. A diagnostic deck of eight intervals from 2 to 30 ns (extracted core) then lies within 0.7 LSB of its line at ff_1p26V_70C and 1.2 LSB at ss_1p14V_0C, against 2.0 and 3.4 LSB before.
+     - ``make sweep`` (doc/linearity.rst), the logic testbench.
+   * - The logic's kit buffers draw their edge current through the pin's 1 nH, and VDD dipped by 11 mV at the CLK edge that ends the DAC's sampling. HELD followed by 0.9 mV, which hold_settle read as 2.0 LSB at ff_1p26V_70C.
+     - The top level decouples VDD with 77 pF of NMOS gate capacitance (doc/notes/hold-settle-supply-kick.rst).
+     - rows hold_settle and ripple_pin_step.
+   * - Benches whose first START came at 200 ns read their first shot up to 1.5 LSB off, and idle time turned out to cost about 3% of a one-shot run.
+     - Every measured whole-chip bench gives its first START at 300 ns again. ripple keeps its warm-up shot at 210 ns.
+     - row reset_level (shot10.ramp_start_spread_lsb).
 
 Open findings
 -------------
