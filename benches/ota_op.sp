@@ -68,7 +68,7 @@ foreach level 0.3 0.6 0.9
   alter Iramp acmag = 1n
   alter Iheld acmag = 0
   op
-  let device_margin = vector(9)
+  let device_margin = vector(10)
   let device_margin[0] = @n.xint.xamp.xmtail.nsg13_lv_pmos[vsat]
   let device_margin[1] = @n.xint.xamp.xminpa.nsg13_lv_pmos[vsat]
   let device_margin[2] = @n.xint.xamp.xminpb.nsg13_lv_pmos[vsat]
@@ -78,6 +78,7 @@ foreach level 0.3 0.6 0.9
   let device_margin[6] = @n.xint.xamp.xmload1.nsg13_lv_nmos[vsat]
   let device_margin[7] = @n.xint.xamp.xmload2.nsg13_lv_nmos[vsat]
   let device_margin[8] = @n.xint.xamp.xmdrive.nsg13_lv_nmos[vsat]
+  let device_margin[9] = @n.xint.xamp.xmboost.nsg13_lv_nmos[vsat]
   let margin = 1000*vecmin(device_margin)
   let out = v(ramp)
   if abs(out - $level) < 0.01
@@ -106,7 +107,7 @@ foreach level 0.34 0.86
   alter Iramp acmag = 0
   alter Iheld acmag = 1n
   op
-  let device_margin = vector(9)
+  let device_margin = vector(10)
   let device_margin[0] = @n.xhold.xamp.xmtail.nsg13_lv_pmos[vsat]
   let device_margin[1] = @n.xhold.xamp.xminpa.nsg13_lv_pmos[vsat]
   let device_margin[2] = @n.xhold.xamp.xminpb.nsg13_lv_pmos[vsat]
@@ -116,6 +117,7 @@ foreach level 0.34 0.86
   let device_margin[6] = @n.xhold.xamp.xmload1.nsg13_lv_nmos[vsat]
   let device_margin[7] = @n.xhold.xamp.xmload2.nsg13_lv_nmos[vsat]
   let device_margin[8] = @n.xhold.xamp.xmdrive.nsg13_lv_nmos[vsat]
+  let device_margin[9] = @n.xhold.xamp.xmboost.nsg13_lv_nmos[vsat]
   let margin = 1000*vecmin(device_margin)
   let out = v(held)
   if abs(out - $level) < 0.01

@@ -46,13 +46,15 @@ def snap(value):
 
 # DEVICE SIZES OF THE OTA, AS IN THE AMPLIFIER'S SCHEMATIC
 OTA = {
-    "tail": dict(w=6, l=1, ng=3),
+    "tail": dict(w=40, l=1, ng=8),
     "pair": dict(w=8, l=0.5, ng=2),
     "load": dict(w=6, l=1, ng=2),
-    "drive": dict(w=48, l=1, ng=16),
-    "source": dict(w=24, l=1, ng=12),
-    "rzero": dict(w=1, l=20),
-    "cmiller": dict(w=20, l=20),
+    "mirror": dict(w=6.2, l=1, ng=2),
+    "boost": dict(w=0.5, l=2.5, ng=1),
+    "drive": dict(w=36, l=1, ng=12),
+    "source": dict(w=120, l=1, ng=24),
+    "rzero": dict(w=1, l=8),
+    "cmiller": dict(w=24, l=24),
 }
 
 
@@ -382,8 +384,9 @@ def ota(p, inp, inn, out):
     """The two-stage Miller amplifier; Rzero and Cmiller are drawn beside the strip."""
     pair = dict(w=OTA["pair"]["w"], l=OTA["pair"]["l"], ng=OTA["pair"]["ng"])
     nmos = [Mos("nmos", out, p + "x", "VSS", **OTA["drive"]),
-            Mos("nmos", p + "x", p + "d", "VSS", **OTA["load"]),
-            Mos("nmos", p + "d", p + "d", "VSS", **OTA["load"])]
+            Mos("nmos", p + "x", p + "d", "VSS", **OTA["mirror"]),
+            Mos("nmos", p + "d", p + "d", "VSS", **OTA["load"]),
+            Mos("nmos", p + "d", p + "x", "VSS", **OTA["boost"])]
     pmos = [Mos("pmos", out, "PBIAS", "VDD", **OTA["source"]),
             Mos("pmos", p + "tail", "PBIAS", "VDD", **OTA["tail"]),
             Mos("pmos", "VDD", "VDD", "VDD", **pair),                 # edge dummy
@@ -413,12 +416,13 @@ def gating_strip(d):
 def bias_strip(d):
     unit = dict(w=6, l=6)
     nmos = [Mos("nmos", "pdiode", "IREF", "VSS", **unit),
+            Mos("nmos", "pdiode", "IREF", "VSS", **unit),             # PBIAS branch at twice IREF
             Mos("nmos", "VSS", "VSS", "VSS", **unit),                 # dummy
             Mos("nmos", "tail", "NBIAS", "VSS", **unit),              # sink, half
             Mos("nmos", "IREF", "IREF", "VSS", **unit),               # bias diode, centre
             Mos("nmos", "tail", "NBIAS", "VSS", **unit),              # sink, half
             Mos("nmos", "VSS", "VSS", "VSS", **unit)]                 # dummy
-    pmos = [Mos("pmos", "pdiode", "pdiode", "VDD", 2, 1)]
+    pmos = [Mos("pmos", "pdiode", "pdiode", "VDD", 20, 1, 4)]
     exits = {"tail": "right", "IREF": "left", "NBIAS": "left", "pdiode": "left"}
     return Strip(d, nmos, pmos, tracks_of(nmos, pmos), exits)
 
@@ -639,14 +643,14 @@ def build():
         while not (left.free(x_net, y_base - 0.28, -3.0, 0.7) and left.free(out, y_base + 6.0, -5.0, 0.7)):
             y_base = snap(y_base + 0.2)
         r_zero.draw(-3.0, y_base)
-        c_miller.draw(-26.0, y_base + 2.0)
+        c_miller.draw(-30.0, y_base + 2.0)
         (x_a, y_a), (x_b, y_b) = r_zero.heads()
         d.via(x_a, y_a, 1, 3)
         left.join(x_net, y_a, x_a)
         d.via(x_b, y_b, 1, 3)
         d.wire(3, c_miller.top(y_b), y_b, x_b, y_b)
         left.join(out, y_base + 6.0, c_miller.bottom(y_base + 6.0))
-        y_base = snap(y_base + 25.0)
+        y_base = snap(y_base + OTA["cmiller"]["w"] + 5.0)
 
     # CINT AND CH RIGHT OF THE CORRIDOR, TOP PLATES LEVEL WITH SUM AND TOP
     x_caps = snap(right.right + 3.0)

@@ -11,3 +11,11 @@ stab_hold does not see this, because it opens the loop with the DAC sampling.
 
 A 1.3 kohm resistor removes the ringing (0.34 LSB after 15 ns in the same transient), but the phase margin with the DAC sampling then falls to 45 degrees in stab_hold at ss_1p14V_0C.
 The compensation must hold both loads, so we will size it with the output pole placed by the second-stage transconductance rather than cancelled by the zero, and check the light load in the block transient at every corner.
+
+Status
+------
+
+The boosted OTA (see the note on the gain boost of the OTA) uses 2.1 kohm and 0.86 pF, with the output pole placed by a 120 uA drive.
+The light-load copy of stab_hold reads a phase margin of at least 91 degrees and a gain margin of at least 13 dB at every corner, and stab_hold itself at least 62 degrees.
+In a copy of the shot10 deck at ff_1p26V_70C (schematic, with the 160 uA output stage of the earlier sizing), HELD moves by at most 18 mV after the release, against 32 mV with the old amplifier, and both are within 0.1 mV of their level before the edge 15 ns later.
+hold_settle still misses its limit, for the reason given in the note on the supply droop at the start of SAMPLE's fall.
