@@ -108,7 +108,7 @@ The findings below come from that reading and from the netlists and waveforms of
      - A supply step while the DAC samples moves the 20 ns code by up to 5 LSB at ff, because the sampling switches' drivers and the PMOS switches' wells sit on VDD and PBIAS had no bypass to VDD.
      - serious
      - PBIAS is bypassed to VDD and NBIAS to VSS in the bias block (1 pF each). The last sampling drivers and the PMOS switches' wells of the DAC are fed from VDD through a 20 kohm and 2 pF low-pass.
-     - row ripple_shift at every corner, benches/ripple_path.sp (doc/notes/ripple-supply-path.rst).
+     - row ripple_shift at every corner, benches/ripple_path.sp (the note "Supply path into the sampled voltage").
    * - DR-15
      - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
      - serious
@@ -132,8 +132,8 @@ The findings below come from that reading and from the netlists and waveforms of
    * - DR-19
      - The OTA's open-loop gain was about 55 dB against 60 in the budget, its tail left saturation at ss, and HELD moved 1.3 to 1.8 LSB after the DAC stopped sampling at ss and ff.
      - minor
-     - The OTA must reach 60 dB with every device 50 mV into saturation, and hold settling is a row at 0.5 LSB. A folded-mirror OTA with a PMOS second stage reached 66 dB and 65 mV, but with it a supply edge before the DAC's sampling ends moved the code by 20 LSB, so it was not kept (doc/notes/ota-gain-and-settling.rst, doc/notes/hold-settle-doublet.rst). The held voltage is now read before the DAC's switches open.
-     - still open and on the pending list: rows ota_gain and ota_saturation (benches/ota_op.sp) and hold_settle (shot10).
+     - Every PMOS on PBIAS runs at 1 uA/um from a 20 uA PBIAS branch, and a long boost device on the first-stage mirror cancels 52 to 80% of the conductance at its output, well short of latching (the note "Gain boost of the OTA"). A folded-mirror OTA with a PMOS second stage and a cascoded first stage with a level shift were tried and not kept (the note "Gain, saturation and settling of the OTA", the note "Cascoded first stage with a level shift"). Most of the hold_settle figure was the logic's edge current dipping VDD at the first reading, which the top-level decoupling removes (the note "Supply kick on the held voltage at the end of the DAC's sampling").
+     - rows ota_gain and ota_saturation (benches/ota_op.sp), met. Row hold_settle (shot10) is met at tt and ff and still open at ss_1p14V_0C, where the slower hold loop of the boosted OTA leaves 0.545 LSB, and it is on the pending list.
    * - DR-20
      - Probes of inner nets (xdut.sum, xdut.ramp) would vanish under the flat extracted core.
      - minor
@@ -172,9 +172,9 @@ No limit was eased by any of them.
      - benches/fixture.spice, the first shot of every bench.
    * - At the longest intervals the sample-and-hold had not recovered from the ramp when HOLD came 70 ns after START, 40 ns after a 30 ns ramp. The sweep bowed by 3.4 LSB at ss_1p14V_0C and 1.9 LSB at ff_1p26V_70C.
      - HOLD rises one CLK cycle later, 80 to 100 ns after START, and DONE about 330 ns after START. A diagnostic deck of eight intervals from 2 to 30 ns (extracted core) then lies within 0.7 LSB of its line at ff_1p26V_70C and 1.2 LSB at ss_1p14V_0C, against 2.0 and 3.4 LSB before.
-     - ``make sweep`` (doc/linearity.rst), the logic testbench.
+     - ``make sweep`` ("Linearity between the chain's intervals"), the logic testbench.
    * - The logic's kit buffers draw their edge current through the pin's 1 nH, and VDD dipped by 11 mV at the CLK edge that ends the DAC's sampling. HELD followed by 0.9 mV, which hold_settle read as 2.0 LSB at ff_1p26V_70C.
-     - The top level decouples VDD with 77 pF of NMOS gate capacitance (doc/notes/hold-settle-supply-kick.rst).
+     - The top level decouples VDD with 77 pF of NMOS gate capacitance (the note "Supply kick on the held voltage at the end of the DAC's sampling").
      - rows hold_settle and ripple_pin_step.
    * - Benches whose first START came at 200 ns read their first shot up to 1.5 LSB off, and idle time turned out to cost about 3% of a one-shot run.
      - Every measured whole-chip bench gives its first START at 300 ns again. ripple keeps its warm-up shot at 210 ns.
@@ -187,6 +187,6 @@ These were seen in the runs of the drawn core and are not resolved yet.
 
 - The OTA's open-loop gain is 46.7 to 51.6 dB against the 60 dB of the plan, and the PMOS devices on PBIAS leave saturation at ss_1p14V_0C. The only design that fixed both here made the hold amplifier sensitive to the supply (DR-19).
 - Read before the DAC's switches open and again 15 ns later, HELD moves by 2.0 LSB at ff_1p26V_70C and 1.06 LSB at tt_1p20V_27C (0.05 at ss_1p14V_0C), so hold_settle misses its 0.5 LSB.
-- The transfer curve at ss bows by up to 4 LSB between the chain's five intervals, because the sample-and-hold has not recovered from the ramp when HOLD comes (doc/notes/linearity-hold-settling-ss.rst).
+- The transfer curve at ss bows by up to 4 LSB between the chain's five intervals, because the sample-and-hold has not recovered from the ramp when HOLD comes (the note "Sample-and-hold settling at the top of the range").
 - The rms time noise estimate meets the 40 ps stretch row with little margin, and the comparator is its largest term.
 

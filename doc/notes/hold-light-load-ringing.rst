@@ -18,4 +18,4 @@ Status
 The boosted OTA (see the note on the gain boost of the OTA) uses 2.1 kohm and 0.86 pF, with the output pole placed by a 120 uA drive.
 The light-load copy of stab_hold reads a phase margin of at least 91 degrees and a gain margin of at least 13 dB at every corner, and stab_hold itself at least 62 degrees.
 In a copy of the shot10 deck at ff_1p26V_70C (schematic, with the 160 uA output stage of the earlier sizing), HELD moves by at most 18 mV after the release, against 32 mV with the old amplifier, and both are within 0.1 mV of their level before the edge 15 ns later.
-hold_settle still misses its limit, for the reason given in the note on the supply droop at the start of SAMPLE's fall.
+hold_settle then still missed its limit, because the logic's edge current dipped VDD at the first reading (the note on the supply kick at the end of the DAC's sampling).

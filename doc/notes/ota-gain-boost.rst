@@ -72,7 +72,7 @@ droop.droop_mv                                                  0.24          <=
 
 ``signoff run signoff/t2v_core.toml`` ends in SIGNOFF PASS (DRC, LVS, held_rate 15.98 mV/ns and the ota_pair_gate_swapped fault).
 
-hold_settle still misses its limit at tt and ff, for the reason given in the note on the supply droop at the start of SAMPLE's fall.
+hold_settle missed its limit at tt and ff in these runs, because the logic's edge current dipped VDD at the first reading (the note on the supply kick at the end of the DAC's sampling).
 The ripple row is met, but its edges 2 ns before the DAC stops sampling now read 4 LSB at both corners, one more than with the old amplifier at ff_1p26V_70C.
 
 Track loop at the top of the range
@@ -153,3 +153,22 @@ Gains are the lowest over the five output levels, and "light load" is the copy o
 
 8. The same design with a 120 uA output stage (36 um drive, 120 um source) lowers that transfer to 0.096 and keeps the gain and saturation rows.
    This is the design in the core.
+
+With decoupling and the later HOLD
+----------------------------------
+
+The core then took this amplifier together with 77 pF of supply decoupling at the top level and HOLD one CLK cycle later.
+``signoff sim signoff/brevflight.toml shot10 --corner C`` (extracted core, commit e491a66) reads:
+
+==================================  ============  ============  ============  =========
+figure                              tt_1p20V_27C  ss_1p14V_0C   ff_1p26V_70C  limit
+==================================  ============  ============  ============  =========
+shot10.hold_settle_lsb              0.35          0.545         0.14          <= 0.5
+shot10.held_move_sampling_lsb       0.86          0.58          0.73
+shot10.ramp_start_spread_lsb        0.79          0.59          0.84          <= 1
+==================================  ============  ============  ============  =========
+
+The kick is gone at tt and ff.
+At ss_1p14V_0C HELD still falls by 0.3 mV in the last 10 ns of the DAC's sampling and by a further 0.28 mV in the 15 ns after it, which is the slower hold loop of this amplifier (crossing near 36 MHz at ss against about 50 MHz before).
+The old amplifier with the same decoupling read 0.03 LSB there, so hold_settle at ss is the price of the gain, and it stays on the pending list.
+The spread of the reset level now comes from the second START of shot10, which follows the no-STOP shot by 400 ns: with HOLD one cycle later the integrator has 20 ns less in reset after a saturated ramp.
