@@ -2,11 +2,11 @@ ripple: 20 ns shots under a 20 mVpp, 5 MHz square ripple on VDD, with an edge pl
 .include circuits/brevflight.spice
 .include circuits/brevflight_ctrl_cosim.spice
 
-* SUPPLY, 1 OHM AND 1 NH, NO DECOUPLING, WITH THE PLACED RIPPLE
-* ngspice cannot restart the co-simulated logic after a reset, so the twelve shots run
+* SUPPLY, 1 OHM AND 1 NH, NO DECOUPLING ON THE BOARD, WITH THE PLACED RIPPLE
+* ngspice cannot restart the co-simulated logic after a reset, so the eleven shots run
 * in one transient, 400 ns apart. The ripple keeps its 5 MHz square form around each
-* shot and changes phase in the idle time between shots. The first shot after power-up
-* is left out, so the clean reference is the second shot.
+* shot and changes phase in the idle time between shots. The clean reference is the
+* first shot, 200 ns after the fixture releases IREF.
 Vsupply vdd_dc 0 pwl(0 0 10n {vdd})
 Rsupply vdd_src vdd_l 1
 Lsupply vdd_l vdd 1n
@@ -15,18 +15,18 @@ Lsupply vdd_l vdd 1n
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 4960n
+.tran 1n 4660n
 .save v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.hold) v(xdut.sample) v(xdut.cmp_clk)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=4955n
+meas tran vdd_end find v(vdd) at=4655n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 
 * CLEAN SHOT
-meas tran tdone when v(done)=$&half rise=2
+meas tran tdone when v(done)=$&half rise=1
 let tread = tdone + 5n
 meas tran code_clean find codeword at=$&tread
 echo "code_clean = $&code_clean"
@@ -35,11 +35,11 @@ echo "code_clean = $&code_clean"
 let shift_worst = 0
 let step_smallest = 1
 let placement_worst = 0
-let shot = 2
+let shot = 1
 foreach place start start hold hold sample sample msb msb middle middle
   let shot = shot + 1
-  let tstart = 210n + (shot - 1) * 400n
-  let polarity = 1 - 2 * (shot % 2 eq 0)
+  let tstart = 310n + (shot - 1) * 400n
+  let polarity = 1 - 2 * (shot % 2 eq 1)
 
 * CODE
   unlet tdone
@@ -91,7 +91,7 @@ foreach place start start hold hold sample sample msb msb middle middle
 * place that ringing falls on the ripple edge. The step is therefore taken against the
 * clean shot at the same point of its sequence: the largest move, in the edge's own
 * direction and within 1 ns, of the pin less the clean shot's pin.
-  let tclean = tedge - (shot - 2) * 400n
+  let tclean = tedge - (shot - 1) * 400n
   unlet pin_at
   unlet clean_at
   meas tran pin_at find v(vdd) at=$&tedge

@@ -162,7 +162,7 @@ No limit was eased by any of them.
      - HOLD falls one cycle after SAMPLE, so the sample-and-hold settles during the conversion. CLR and INT_RST fall one cycle after DONE as before.
      - shot10 (ramp_start_spread_lsb), the logic testbench.
    * - ngspice cannot restart the co-simulated logic after a reset, so the ripple bench could not run its placed shots as separate transients in one deck.
-     - The ripple bench runs a warm-up shot, a clean shot and ten placed shots in one transient, 400 ns apart, each START on a rising CLK edge. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
+     - The ripple bench runs a clean shot and ten placed shots in one transient, 400 ns apart, each START on a rising CLK edge. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
      - rows ripple_shift and ripple_placement, benches/ripple_wave.spice and its generator scripts/ripple_wave.py.
    * - The power bench with two shots, 1 nH in the supply and the default tolerance ran for more than 20 core-minutes without finishing.
      - The power bench averages one 1 us period that starts with a 20 ns shot and feeds VDD through 1 ohm without the 1 nH, which changes no average. It then took 12.6 core-minutes at tt (a direct ngspice run of the deck). A relative tolerance of 1e-3 failed with a time step too small during power-up.
@@ -177,7 +177,7 @@ No limit was eased by any of them.
      - The top level decouples VDD with 77 pF of NMOS gate capacitance (the note "Supply kick on the held voltage at the end of the DAC's sampling").
      - rows hold_settle and ripple_pin_step.
    * - Benches whose first START came at 200 ns read their first shot up to 1.5 LSB off, and idle time turned out to cost about 3% of a one-shot run.
-     - Every measured whole-chip bench gives its first START at 300 ns again. ripple keeps its warm-up shot at 210 ns.
+     - Every measured whole-chip bench gives its first START at 300 ns again. ripple drops its warm-up shot and uses its first shot, at 310 ns, as the clean reference.
      - row reset_level (shot10.ramp_start_spread_lsb).
 
 Open findings
@@ -185,8 +185,7 @@ Open findings
 
 These were seen in the runs of the drawn core and are not resolved yet.
 
-- The OTA's open-loop gain is 46.7 to 51.6 dB against the 60 dB of the plan, and the PMOS devices on PBIAS leave saturation at ss_1p14V_0C. The only design that fixed both here made the hold amplifier sensitive to the supply (DR-19).
-- Read before the DAC's switches open and again 15 ns later, HELD moves by 2.0 LSB at ff_1p26V_70C and 1.06 LSB at tt_1p20V_27C (0.05 at ss_1p14V_0C), so hold_settle misses its 0.5 LSB.
-- The transfer curve at ss bows by up to 4 LSB between the chain's five intervals, because the sample-and-hold has not recovered from the ramp when HOLD comes (the note "Sample-and-hold settling at the top of the range").
-- The rms time noise estimate meets the 40 ps stretch row with little margin, and the comparator is its largest term.
-
+- hold_settle reads 0.545 LSB at ss_1p14V_0C against 0.5, because the hold loop of the gain-boosted OTA crosses near 36 MHz at ss and HELD is still settling when the DAC's sampling ends. The old OTA met it there (0.03 LSB) but missed the gain and saturation rows (DR-19).
+- The OTA's gain has little margin: 60.6 dB at ff_1p26V_70C, and 60.4 to 60.9 dB over ten mismatch samples there. The crossing corners were not run again on this amplifier.
+- With the boosted OTA TOP recovers more slowly after a long ramp at ss (7.4 mV above its idle level 1 ns before HOLD on a 30 ns shot, schematic core), which HOLD one cycle later offsets only in part. The sweep records the result ("Linearity between the chain's intervals").
+- The track loop of the sample-and-hold has no bench of its own.

@@ -5,7 +5,7 @@ import argparse
 AMPLITUDE = 0.010            # V, 20 mVpp
 HALF_PERIOD = 100e-9         # 5 MHz
 EDGE = 200e-12
-FIRST_START = 210e-9        # on a rising CLK edge
+FIRST_START = 310e-9        # on a rising CLK edge, 200 ns after the fixture releases IREF
 INTERVAL = 20e-9
 PULSE = 4e-9
 SHOT_SPACING = 400e-9
@@ -25,8 +25,8 @@ PLACES = (
 
 
 def shots():
-    """(start, place name, offset, polarity) for each shot; a warm-up and a clean one come first."""
-    plan = [(FIRST_START, "warm-up", None, 0), (FIRST_START + SHOT_SPACING, "clean", None, 0)]
+    """(start, place name, offset, polarity) for each shot; a clean one comes first."""
+    plan = [(FIRST_START, "clean", None, 0)]
     for name, offset in PLACES:
         for polarity in (1, -1):
             plan.append((FIRST_START + len(plan) * SHOT_SPACING, name, offset, polarity))

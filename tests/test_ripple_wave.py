@@ -48,9 +48,8 @@ def test_square_wave_keeps_5_mhz_around_each_shot():
         assert gaps == pytest.approx([ripple_wave.HALF_PERIOD] * len(gaps), abs=1e-12)
 
 
-@pytest.mark.parametrize("shot", [0, 1])
-def test_warm_up_and_clean_shots_have_no_ripple(shot):
+def test_clean_shot_has_no_ripple():
     points = ripple_wave.wave()
-    start = ripple_wave.shots()[shot][0]
+    start = ripple_wave.shots()[0][0]
     for when in range(int((start - 40e-9) * 1e10), int((start + 340e-9) * 1e10), 10):
         assert level_at(points, when * 1e-10) == 0

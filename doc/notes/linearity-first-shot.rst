@@ -74,5 +74,5 @@ The first shot of each sweep deck is then off again by 1 to 1.5 LSB (the lineari
 A profile of one ends_short run at tt_1p20V_27C (a copy of its deck with the time points written out, schematic blocks around the extracted core) then showed that the idle time is cheap.
 Of 7016 time points in 530 ns, 536 fall between 20 and 200 ns, about 40 every 20 ns, while the conversion takes 350 to 490 every 20 ns.
 The 100 ns saved therefore cost about 3% of a one-shot run and less than 1% of ripple.
-Every measured testbench except ripple, whose first shot is a warm-up, gives its first START at 300 ns again, with the switch still opening at 100 ns.
+Every measured testbench gives its first START at 300 ns again, with the switch still opening at 100 ns. ripple no longer runs a warm-up shot, and its clean reference is its first shot at 310 ns.
 shot10's ramp_start_spread_lsb is back to 0.019 LSB at ss_1p14V_0C (`signoff sim signoff/brevflight.toml shot10 --corner ss_1p14V_0C`, extracted core).
