@@ -19,6 +19,9 @@ Results
 -------
 
 The figures come from ``make crossings JOBS=4`` at commit c24e6f6, whose circuits and benches are those of the CI run at f1d90e4.
+These are the circuits with the old OTA, without the top-level decoupling and with HOLD 70 ns after START.
+The crossing corners were not run again on the current core (gain-boosted OTA, 77 pF of decoupling, HOLD one cycle later), so the figures below do not describe it.
+The OTA's gain is the row with the least margin at the specification's corners (60.6 dB at ff_1p26V_70C), and it has not been checked at these corners.
 shot10, history and droop simulate the extracted t2v_core, the other benches schematics only.
 dac_block runs its ten mismatch seeds and gives mean plus 3 sigma of the largest step error at the major carries.
 
