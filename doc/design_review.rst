@@ -113,7 +113,7 @@ The findings below come from that reading and from the netlists and waveforms of
      - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
      - serious
      - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff), each deck ends 20 ns after its last DONE, and the sign-off run runs at most four simulations at once. The sign-off run should stay under 150 core-minutes.
-     - still open: the CI run at commit f1d90e4 took 190 core-minutes with 8 simulations at a time (the README's record), over the budget.
+     - still open: the CI run at commit 3785579 took 158.0 core-minutes with at most 4 simulations at a time (the README's record), and the one at e491a66 151.6, both over the budget.
    * - DR-16
      - A power bench that reads the flow's netlist finds no file in a fresh clone, because benches share no results.
      - serious

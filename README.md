@@ -17,74 +17,77 @@ It is transistor-level IP on IHP SG13G2 with 1.2 V sg13_lv devices, for a supply
                                                                                              CODE[9:0], DONE, NORET, OVERRUN
 ```
 
-Bias, gating, the integrator and the sample-and-hold are drawn as one cell, t2v_core (17,869 um2, doc/t2v_core.png), with both OTA input pairs and the sink mirror in common-centroid rows and SUM and the hold amplifier's TOP shielded by VSS.
+Bias, gating, the integrator and the sample-and-hold are drawn as one cell, t2v_core (21,777 um2 by signoff's area figure, doc/t2v_core.png), with both OTA input pairs and the sink mirror in common-centroid rows and SUM and the hold amplifier's TOP shielded by VSS.
 Every bench of the whole converter simulates the cell's extracted netlist (capacitance only), and signoff/t2v_core.toml signs the cell off on its own with DRC, LVS and a short bench of the core.
 
 ## Results
 
-From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone at commit f1d90e4).
+From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone at commit 3785579).
 The corner is where the row has the least margin. A row with no figure was not built yet.
 The netlist column says whether the bench simulates the extracted t2v_core (every other block from its schematic) or schematics only.
 
 | row | limit | worst | corner | netlist | signoff's verdict |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | at least 200, at most 500 code | 285 | tt_1p20V_27C | extracted core | met on the schematic |
-| function | at least 200, at most 500 code | 257 | ss_1p14V_0C | extracted core | met on the schematic |
+| function_tt | at least 200, at most 500 code | 284 | tt_1p20V_27C | extracted core | met on the schematic |
+| function | at least 200, at most 500 code | 258 | ss_1p14V_0C | extracted core | met on the schematic |
 | monotonic | at least 1  | 1 | tt_1p20V_27C | extracted core | met on the schematic |
-| fit_error_tt | at most 3 LSB | 0.236 | tt_1p20V_27C | extracted core | met on the schematic |
-| fit_error | at most 6 LSB | 1.791 | ff_1p26V_70C | extracted core | met on the schematic |
-| slope | at least 23.8, at most 32.2 codes/ns | 24.5885 | ss_1p14V_0C | extracted core | met on the schematic |
-| code_min | at least 16 code | 60 | ss_1p14V_0C | extracted core | met on the schematic |
-| code_max | at most 1007 code | 929 | ff_1p26V_70C | extracted core | met on the schematic |
-| code_min_mismatch | at least 16 code | 42.3957 | ss_1p14V_0C, 3sigma of 10 samples | extracted core | met on the schematic |
-| code_max_mismatch | at most 1007 code | 956.098 | ff_1p26V_70C, 3sigma of 10 samples | extracted core | met on the schematic |
-| ripple_shift | at most 4 LSB | 4 | ss_1p14V_0C | extracted core | met on the schematic |
-| droop | at most 0.7 mV | 0.0621 | ff_1p26V_70C | extracted core | met on the schematic |
+| fit_error_tt | at most 3 LSB | 0.789 | tt_1p20V_27C | extracted core | met on the schematic |
+| fit_error | at most 6 LSB | 1.613 | ff_1p26V_70C | extracted core | met on the schematic |
+| slope | at least 23.8, at most 32.2 codes/ns | 24.6227 | ss_1p14V_0C | extracted core | met on the schematic |
+| code_min | at least 16 code | 59 | ss_1p14V_0C | extracted core | met on the schematic |
+| code_max | at most 1007 code | 920 | ff_1p26V_70C | extracted core | met on the schematic |
+| code_min_mismatch | at least 16 code | 38.2459 | ss_1p14V_0C, 3sigma of 10 samples | extracted core | met on the schematic |
+| code_max_mismatch | at most 1007 code | 943.749 | ff_1p26V_70C, 3sigma of 10 samples | extracted core | met on the schematic |
+| ripple_shift | at most 4 LSB | 3 | ss_1p14V_0C | extracted core | met on the schematic |
+| droop | at most 0.7 mV | 0.244 | ff_1p26V_70C | extracted core | met on the schematic |
 | ext_stop | at most 6 LSB | 2 | ss_1p14V_0C | extracted core | met on the schematic |
-| power | at most 1 mW | 0.420322 | tt_1p20V_27C | extracted core | met on the schematic |
-| stability_integrator | at least 60 deg | 97.9604 | ff_1p26V_70C | schematic | met on the schematic |
-| stability_hold | at least 60 deg | 66.3981 | ff_1p26V_70C | schematic | met on the schematic |
+| power | at most 1 mW | 0.478178 | tt_1p20V_27C | extracted core | met on the schematic |
+| stability_integrator | at least 60 deg | 82.7558 | ff_1p26V_70C | schematic | met on the schematic |
+| stability_hold | at least 60 deg | 62.0744 | ff_1p26V_70C | schematic | met on the schematic |
 | model_agreement | at most 2 LSB | none | |  | not measured |
 | model_inl | at most 1.5 (stretch) LSB | none | |  | not measured (stretch) |
-| time_noise | at most 40 (stretch) ps | 39.676 | tt_1p20V_27C | schematic | met on the schematic (stretch) |
+| time_noise | at most 40 (stretch) ps | 38.3514 | tt_1p20V_27C | schematic | met on the schematic (stretch) |
 | logic_bench | at most 0 count | none | |  | not measured |
 | flow_setup_slack | at least 0 ns | none | |  | not measured |
 | flow_hold_slack | at least 0 ns | none | |  | not measured |
 | flow_violations | at most 0 count | none | |  | not measured |
-| ripple_pin_step | at least 19 mV | 20.195 | ss_1p14V_0C | extracted core | met on the schematic |
-| ripple_placement | at most 0.5 ns | 0.075 | ff_1p26V_70C | extracted core | met on the schematic |
+| ripple_pin_step | at least 19 mV | 32.364 | ss_1p14V_0C | extracted core | met on the schematic |
+| ripple_placement | at most 0.5 ns | 0.093 | ff_1p26V_70C | extracted core | met on the schematic |
 | history | at most 1 LSB | 0 | tt_1p20V_27C | extracted core | met on the schematic |
-| hold_settle | at most 0.5 LSB | 1.9972 | ff_1p26V_70C | extracted core | missed on the schematic |
-| reset_level | at most 1 LSB | 0.4942 | ss_1p14V_0C | extracted core | met on the schematic |
-| sum_headroom | at least 0.28 V | 0.298494 | ff_1p26V_70C | extracted core | met on the schematic |
-| ota_gain | at least 60 dB | 46.7369 | ss_1p14V_0C | schematic | missed on the schematic |
-| ota_saturation | at least 50 mV | -34.298 | ss_1p14V_0C | schematic | missed on the schematic |
+| hold_settle | at most 0.5 LSB | 0.5454 | ss_1p14V_0C | extracted core | missed on the schematic |
+| reset_level | at most 1 LSB | 0.8392 | ff_1p26V_70C | extracted core | met on the schematic |
+| sum_headroom | at least 0.28 V | 0.289778 | ff_1p26V_70C | extracted core | met on the schematic |
+| ota_gain | at least 60 dB | 60.5632 | ff_1p26V_70C | schematic | met on the schematic |
+| ota_saturation | at least 50 mV | 65.1657 | ss_1p14V_0C | schematic | met on the schematic |
 | dac_dnl_mismatch | at most 1 LSB | 0.347454 | tt_1p20V_27C, 3sigma of 10 samples | schematic | met on the schematic |
 
-Not built yet, and listed in signoff/pending: the real-number model, the logic's command bench in the sign-off run and the OpenROAD flow of the logic.
-ota_gain, ota_saturation and hold_settle are missed and stay on the pending list with their reasons.
-signoff prints "met on the schematic" for every row, because the blocks around the core are schematics; the netlist column gives what each bench simulated.
-The same CI run signed off the drawn core alone (`signoff run signoff/t2v_core.toml`, SIGNOFF PASS): zero DRC errors, an LVS match, held_rate 12.01 mV/ns (ss_1p14V_0C) to 15.88 mV/ns (ff_1p26V_70C) against 11.9 to 16.1, and the planted fault ota_pair_gate_swapped caught.
+The same CI run signed off the drawn core alone (`signoff run signoff/t2v_core.toml`, SIGNOFF PASS): zero DRC errors, an LVS match, held_rate within 11.9 to 16.1 mV/ns at the three corners, and the planted fault ota_pair_gate_swapped caught.
 The planted circuit fault comparator_inputs_swapped was caught by function_tt.
+Not built yet, and listed in signoff/pending: the real-number model, the logic's command bench in the sign-off run and the OpenROAD flow of the logic.
+hold_settle misses at ss_1p14V_0C and stays on the pending list with its reason (the note on the gain boost of the OTA).
+signoff prints "met on the schematic" for every row, because the blocks around the core are schematics; the netlist column gives what each bench simulated.
 
-CI's time: `bash .ci/run` took 2129 s (35.5 minutes) of wall time and 190 core-minutes (11374 s user and 50 s system time) on a fresh clone with an empty HOME, on this 8-core machine with 8 simulations at a time.
-The sign-off run's spec check took 1788 s and its planted fault 301 s.
-This misses the budget of 150 core-minutes for the sign-off run.
-The runs that cost most, as summed from the run folders' time stamps (one thread a run):
+CI's time: `bash .ci/run` took 2722 s (45.4 minutes) of wall time and 158.0 core-minutes (9441 s user and 41 s system time) on a fresh clone with an empty HOME, on this 8-core machine with at most 4 simulations at a time (`JOBS` in the Makefile).
+The sign-off run's spec check took 2370 s and its planted fault 316 s.
+The runs that cost most, summed from the run folders' time stamps (one thread a run):
 
 | bench | runs | minutes |
 | --- | --- | --- |
-| ripple | 3 | 54.4 |
-| chain | 3 | 29.1 |
-| ends_short | 10 | 23.4 |
-| ends_long | 10 | 21.8 |
-| history | 3 | 19.2 |
-| shot10 | 3 | 17.7 |
-| power | 1 | 11.9 |
-| all others | 34 | 6.8 |
+| ripple | 3 | 51.8 |
+| chain | 3 | 20.8 |
+| ends_long | 10 | 16.9 |
+| history | 3 | 16.9 |
+| ends_short | 10 | 15.6 |
+| shot10 | 3 | 12.6 |
+| power | 1 | 11.2 |
+| shot10 (planted fault) | 1 | 5.2 |
+| all others | 26 | 6.5 |
+| sum | 60 | 157.5 |
 
-With 3 simulations at a time on the same machine, shot10 took 4.2 minutes at tt and chain 7.1 minutes at ss (`signoff run -j 3` at commit 7386bf9, whose decks were 100 ns longer at the start and longer at the end), against 5.9 and 9.1 minutes for the same two runs here.
-A run takes longer with all 8 CPUs busy, so the figure on a 2-core machine is expected to be lower, but that was not measured.
+This misses the budget of 150 core-minutes for the sign-off run.
+The previous CI run (commit e491a66, the same circuits with a warm-up shot in the ripple bench) took 2598 s and 151.6 core-minutes.
+The ripple bench then dropped that shot, one of its twelve conversions, yet this run took 6 core-minutes more (ripple 51.8 minutes against 49.2), so the spread between two runs of nearly the same work on this machine is larger than that cut.
+A figure on a 2-core machine was not measured.
 
 ## Running it
 
