@@ -16,8 +16,8 @@ Ciref iref 0 1p
 .ic v(iref)=0.43 v(xcore.nbias)=0.43
 
 * SEQUENCE OF ONE SHOT, 50 OHM AND 200 PS EDGES
-* HOLD 90 ns after START, INT_RST and CLR one 20 ns cycle later, the DAC samples for two
-* cycles after HOLD, and INT_RST and CLR fall again 360 ns after START as in a conversion.
+* HOLD 90 ns after START, the DAC samples for two cycles after HOLD, INT_RST and CLR rise
+* one cycle after SAMPLE falls and fall again 360 ns after START as in a conversion.
 * HOLD then stays high for the whole 1 us instead of falling after the sampling.
 Vstart start_src 0 pwl(0 0 {start_at} 0 {start_at + 0.2n} {vdd} {start_at + 4n} {vdd} {start_at + 4.2n} 0)
 Rstart start_src start 50
@@ -25,7 +25,7 @@ Vstop stop_src 0 pwl(0 0 {start_at + interval} 0 {start_at + interval + 0.2n} {v
 Rstop stop_src stop 50
 Vhold hold_src 0 pwl(0 0 {start_at + 90n} 0 {start_at + 90.2n} {vdd})
 Rhold hold_src hold 50
-Vclr clr_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 {start_at + 110n} 0 {start_at + 110.2n} {vdd} {start_at + 380n} {vdd} {start_at + 380.2n} 0)
+Vclr clr_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 {start_at + 150n} 0 {start_at + 150.2n} {vdd} {start_at + 380n} {vdd} {start_at + 380.2n} 0)
 Rclr clr_src clr 50
 Rintrst clr int_rst 50
 Vsample sample_src 0 pwl(0 {vdd} {start_at + 130n} {vdd} {start_at + 130.2n} 0)
@@ -50,11 +50,11 @@ foreach interval_ns 30 2
   reset
   tran 0.2n 1.45u
 
-* 1 US FROM THE END OF THE HOLD SETTLING, 20 NS AFTER THE DAC STOPS SAMPLING
+* 1 US FROM THE END OF THE HOLD SETTLING, 40 NS AFTER THE INTEGRATOR'S RESET
   let held_start = -1
   let held_end = -1
-  meas tran held_start find v(held) at=350n
-  meas tran held_end find v(held) at=1350n
+  meas tran held_start find v(held) at=390n
+  meas tran held_end find v(held) at=1390n
   if held_start > 0.3
     if held_end > 0.3
       let droop = abs(held_end - held_start) * 1000

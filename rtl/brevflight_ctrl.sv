@@ -127,11 +127,9 @@ module brevflight_ctrl (
                     state   <= SETTLE;
                 end
 
-                SETTLE: begin
-                    INT_RST <= 1'b1;
-                    CLR     <= 1'b1;
-                    state   <= TRACK;
-                end
+                // Second cycle of the DAC's sampling.
+                SETTLE:
+                    state <= TRACK;
 
                 TRACK: begin
                     SAMPLE <= 1'b0;
@@ -143,10 +141,15 @@ module brevflight_ctrl (
                 end
 
                 // The sample-and-hold returns to track one cycle after the DAC
-                // has sampled, so it settles long before the next START.
+                // has sampled, so it settles long before the next START. The
+                // integrator and the gating are reset only then, because the
+                // reset's slew moves PBIAS, which the hold amplifier shares.
                 CONVERT: begin
-                    if (trial[9])
-                        HOLD <= 1'b0;
+                    if (trial[9]) begin
+                        HOLD    <= 1'b0;
+                        INT_RST <= 1'b1;
+                        CLR     <= 1'b1;
+                    end
                     B <= (B & ~trial) | (CMP ? trial : '0) | (trial >> 1);
                     trial <= trial >> 1;
                     if (trial[0]) begin

@@ -184,8 +184,8 @@ module tb_brevflight_ctrl;
             check(done_fall == hold_rise, "DONE falls when HOLD rises");
         check(hold_rise - start_time >= 80.0 && hold_rise - start_time <= 100.0,
               $sformatf("HOLD %0.2f ns after START, 80 to 100 ns", hold_rise - start_time));
-        check(near(int_rst_rise - hold_rise, PERIOD), "INT_RST one cycle after HOLD");
-        check(near(clr_rise - hold_rise, PERIOD), "CLR one cycle after HOLD");
+        check(near(int_rst_rise - sample_fall, PERIOD), "INT_RST one cycle after SAMPLE falls");
+        check(near(clr_rise - sample_fall, PERIOD), "CLR one cycle after SAMPLE falls");
         check(sample_rise < hold_rise, "SAMPLE already high when HOLD rises");
         check(near(sample_fall - hold_rise, 2 * PERIOD), "SAMPLE falls two cycles after HOLD");
         check(b_after_sample === 10'b10_0000_0000, "B is 1000000000 after SAMPLE");
