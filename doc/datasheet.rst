@@ -62,8 +62,9 @@ Sequence
 --------
 
 The START flip-flop of the gating opens the integrator's reset at once, and the window opens after an equal delay on the START and STOP paths.
-The logic synchronises STARTED, raises HOLD 80 to 100 ns after START, and raises CLR and INT_RST one cycle later.
-The DAC samples the held voltage for two cycles, HOLD falls one cycle after that, and ten decisions follow, MSB first.
+The logic synchronises STARTED and raises HOLD 80 to 100 ns after START.
+The DAC samples the held voltage for two cycles, and ten decisions follow, MSB first.
+One cycle after the DAC's sampling ends, HOLD falls and CLR and INT_RST rise, so the integrator's reset never disturbs the held voltage while the DAC samples it.
 DONE rises about 330 ns after START and CLR falls one cycle later, so shots can follow every 400 ns.
 
 Results

@@ -133,7 +133,7 @@ The findings below come from that reading and from the netlists and waveforms of
      - The OTA's open-loop gain was about 55 dB against 60 in the budget, its tail left saturation at ss, and HELD moved 1.3 to 1.8 LSB after the DAC stopped sampling at ss and ff.
      - minor
      - Every PMOS on PBIAS runs at 1 uA/um from a 20 uA PBIAS branch, and a long boost device on the first-stage mirror cancels 52 to 80% of the conductance at its output, well short of latching (the note "Gain boost of the OTA"). A folded-mirror OTA with a PMOS second stage and a cascoded first stage with a level shift were tried and not kept (the note "Gain, saturation and settling of the OTA", the note "Cascoded first stage with a level shift"). Most of the hold_settle figure was the logic's edge current dipping VDD at the first reading, which the top-level decoupling removes (the note "Supply kick on the held voltage at the end of the DAC's sampling").
-     - rows ota_gain and ota_saturation (benches/ota_op.sp), met. Row hold_settle (shot10) is met at tt and ff and still open at ss_1p14V_0C, where the slower hold loop of the boosted OTA leaves 0.545 LSB, and it is on the pending list.
+     - rows ota_gain and ota_saturation (benches/ota_op.sp), and row hold_settle (shot10) at every corner once the integrator's reset waits for the end of the DAC's sampling (DR-25, the note "Integrator reset inside the DAC's sampling").
    * - DR-20
      - Probes of inner nets (xdut.sum, xdut.ramp) would vanish under the flat extracted core.
      - minor
@@ -144,6 +144,54 @@ The findings below come from that reading and from the netlists and waveforms of
      - serious
      - SAMPLE stays high between conversions and in reset, so the DAC tracks HELD with its top plate at VCM and every sampling starts from the same state.
      - row history (the same 20 ns interval after a 2 ns and after a 30 ns shot, within 1 LSB at every corner), and the logic testbench.
+
+Findings after the drawn core
+-----------------------------
+
+A third reading took the netlists and waveforms of the drawn core and ran shots that no bench runs, among them START at other phases of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-22
+     - In track mode the hold amplifier is a follower through S2 (0.5 um, 2.5 to 3.75 kohm) onto about 1 pF at TOP, a pole near the loop's crossing. The loop showed 37 to 43 degrees of phase margin at the fast corners, and TOP rang by 26 mV after a 30 ns ramp.
+     - serious
+     - S2 about 4 um wide, so its pole lies above 300 MHz, and a stability bench of the sample-and-hold in track mode driving the tracking DAC.
+     - not covered yet. A trial with S2 at 4 um on the drawn core (``signoff run signoff/t2v_core.toml``, commit 75058c1 with S2 widened in the schematic and the layout) passed DRC and LVS, but held_rate read 16.28 mV/ns at ff_1p26V_70C against 16.1, because core_block's held step takes in S2's larger charge. It was not kept.
+   * - DR-23
+     - HOLD comes 80.6 to 100.6 ns after START, depending on START's phase against CLK, and the 30 ns code moved by up to 14 LSB over four phases at ss_1p14V_0C, because TOP had not recovered from the ramp at the earliest HOLD.
+     - serious
+     - The track loop of DR-22 settles to 0.5 LSB by the earliest HOLD after a 30 ns interval, with one more CLK cycle before HOLD only if it cannot.
+     - not covered yet: no bench fires START at the earliest and the latest phase.
+   * - DR-24
+     - With no STOP, or a STOP later than about 40 ns, HELD ends near VDD and the SAR's first trial pulls the DAC's top plate to -0.175 V at ss_1p14V_0C and -0.265 V at ff_1p26V_70C, which overstresses the comparator's input devices and forward-biases the top switch's drain junction.
+     - serious
+     - Bound the excursion at its cause (the ramp, HELD, or no conversion after NORET with a bound for late STOPs), with CODE 1023 and NORET keeping their meaning.
+     - not covered yet.
+   * - DR-25
+     - INT_RST rose 20 ns before SAMPLE fell, so the integrator's reset slewed the ramp and moved PBIAS while the DAC still sampled, and hold_settle read 0.545 LSB at ss_1p14V_0C.
+     - minor
+     - INT_RST and CLR rise one cycle after SAMPLE falls.
+     - row hold_settle at every corner (the note "Integrator reset inside the DAC's sampling").
+   * - DR-26
+     - The code slope keeps 3.5% inside its lower limit at ss_1p14V_0C, while the core's held_rate keeps 0.8% inside its upper limit at ff_1p26V_70C, so neither can move for the other.
+     - minor
+     - No change. Any change to C_int, the sink, S2 or the DAC's top plate is checked against both rows.
+     - rows slope and held_rate (signoff/t2v_core.toml).
+   * - DR-27
+     - ota_op read 57.4 dB at ff_1p14V_70C and 57.7 dB at ss_1p14V_70C against 60, because the output PMOS keeps about 0.24 V at a 0.9 V output.
+     - minor
+     - More Vsd margin on the output PMOS, checked against the ripple path, and both crossings kept as rows.
+     - not covered yet. ``make crossings`` records the figures ("Crossing corners").
+
+The same reading found these sound: the gain boost does not latch (cancellation 0.80 at ff_1p26V_0C, 0.88 with 3 sigma offsets on Mboost and both mirror halves), no node floats in reset, idle or between conversions, the SAMPLE and B switch orders and the S1, S2 and S3 orders are free of races, and the integrator holds its output within 0.2 mV between STOP and HOLD.
+These were read from netlists and waveforms and have no bench of their own.
 
 Changes to the plan
 -------------------
@@ -179,13 +227,15 @@ No limit was eased by any of them.
    * - Benches whose first START came at 200 ns read their first shot up to 1.5 LSB off, and idle time turned out to cost about 3% of a one-shot run.
      - Every measured whole-chip bench gives its first START at 300 ns again. ripple drops its warm-up shot and uses its first shot, at 310 ns, as the clean reference.
      - row reset_level (shot10.ramp_start_spread_lsb).
+   * - INT_RST and CLR rose one cycle after HOLD, 20 ns before SAMPLE fell, so the integrator's reset slewed the ramp while the DAC still sampled and moved PBIAS under the hold amplifier. hold_settle read 0.545 LSB at ss_1p14V_0C.
+     - INT_RST and CLR rise one cycle after SAMPLE falls, with HOLD falling (the note "Integrator reset inside the DAC's sampling").
+     - row hold_settle, the droop bench, the logic testbench.
 
 Open findings
 -------------
 
 These were seen in the runs of the drawn core and are not resolved yet.
 
-- hold_settle reads 0.545 LSB at ss_1p14V_0C against 0.5, because the hold loop of the gain-boosted OTA crosses near 36 MHz at ss and HELD is still settling when the DAC's sampling ends. The old OTA met it there (0.03 LSB) but missed the gain and saturation rows (DR-19).
 - The OTA's gain has little margin: 60.6 dB at ff_1p26V_70C, and 60.4 to 60.9 dB over ten mismatch samples there. The crossing corners were not run again on this amplifier.
 - With the boosted OTA TOP recovers more slowly after a long ramp at ss (7.4 mV above its idle level 1 ns before HOLD on a 30 ns shot, schematic core), which HOLD one cycle later offsets only in part. The sweep records the result ("Linearity between the chain's intervals").
 - The track loop of the sample-and-hold has no bench of its own.
