@@ -18,39 +18,38 @@ ff_1p26V_70C_wcs   ff       1.26 V  70 C   wcs
 Results
 -------
 
-The figures come from ``make crossings JOBS=4`` at commit c24e6f6, whose circuits and benches are those of the CI run at f1d90e4.
-These are the circuits with the old OTA, without the top-level decoupling and with HOLD 70 ns after START.
-The crossing corners were not run again on the current core (gain-boosted OTA, 77 pF of decoupling, HOLD one cycle later), so the figures below do not describe it.
-The OTA's gain is the row with the least margin at the specification's corners (60.6 dB at ff_1p26V_70C), and it has not been checked at these corners.
+The figures come from ``make crossings JOBS=2`` on commit 63e55d3: the gain-boosted OTA, 77 pF of decoupling, HOLD 80 to 100 ns after START, INT_RST and CLR one cycle after the DAC's sampling, and ngspice's truncation factor at 5.
 shot10, history and droop simulate the extracted t2v_core, the other benches schematics only.
 dac_block runs its ten mismatch seeds and gives mean plus 3 sigma of the largest step error at the major carries.
 
 ==========  =====================  ===================  ===================  ==================  ===================  ===================
 bench       figure                 ss_1p14V_70C         ff_1p14V_70C         ff_1p26V_0C         ss_1p14V_0C_bcs      ff_1p26V_70C_wcs
 ==========  =====================  ===================  ===================  ==================  ===================  ===================
-stab_int    phase_margin_deg       119.79               102.01               106.11              115.8                108.67
-stab_hold   phase_margin_deg       76.122               67.005               68.409              70.961               72.928
-droop       droop_mv               0.1855               0.0468               0.0564              0.0748               0.0865
-ota_op      dc_gain_db             42.374               42.113               53.745              46.737               51.631
-ota_op      sat_margin_mv          -74.099              -70.136              84.155              -34.298              47.485
+stab_int    phase_margin_deg       97.953               85.894               88.215              95.966               89.068
+stab_hold   phase_margin_deg       68.759               62.169               65.984              64.812               69.048
+droop       droop_mv               0.1324               0.4243               0.2784              0.2308               0.3388
+ota_op      dc_gain_db             57.72                57.396               63.467              60.878               60.563
+ota_op      sat_margin_mv          51.991               54.276               149.08              65.166               102.84
 comp_block  offset_mv              0.6946               0.23135              0.0288              0.96765              -0.1791
 comp_block  delay_fall             4.263e-09            3.1682e-09           2.4318e-09          3.9847e-09           2.7441e-09
 dac_block   dnl_carry_lsb          0.3477517 (3 sigma)  0.3476319 (3 sigma)  0.347413 (3 sigma)  0.3476643 (3 sigma)  0.3473245 (3 sigma)
-history     history_lsb            0                    0                    0                   0                    1
-shot10      code_10ns              256                  315                  319                 310                  263
-shot10      ext_delta_lsb          1                    1                    2                   1                    1
-shot10      hold_settle_lsb        0.048                1.3546               1.5458              0.033                2.6486
-shot10      ramp_start_spread_lsb  0.9358               0.188                0.0812              0.265                0.4722
+history     history_lsb            0                    0                    0                   0                    0
+shot10      code_10ns              259                  316                  317                 310                  262
+shot10      ext_delta_lsb          2                    2                    2                   3                    1
+shot10      hold_settle_lsb        0.3334               0.3882               0.1954              0.2358               0.2628
+shot10      ramp_start_spread_lsb  1.3724               1.3104               0.3326              0.2254               0.7908
 ==========  =====================  ===================  ===================  ==================  ===================  ===================
 
 Reading
 -------
 
-- Both loops keep at least 67 degrees of phase margin, droop stays under 0.19 mV and history under 1 LSB at every crossing corner.
-- The comparator's offset stays within 1 mV and its delay under 4.3 ns.
-- The OTA misses both of its rows at four of the five corners, worst at 70 C (42.1 dB, and its PBIAS devices 74 mV out of saturation at ss_1p14V_70C). This is the same failure as at the specification's corners and stays on the pending list under ota_gain and ota_saturation.
-- hold_settle misses its 0.5 LSB wherever the transistors are ff (1.35 to 2.65 LSB) and meets it at ss (0.03 and 0.05 LSB), as at the specification's corners. It stays on the pending list.
-- The codes of a 10 ns interval span 256 to 319, and the external STOP agrees with the discriminator's within 2 LSB.
-- reset_level reaches 0.94 LSB at ss_1p14V_70C, close to its 1 LSB, because the benches now give the first START 200 ns after power-up and the integrator output is still settling at ss.
+- Both loops keep at least 62 degrees of phase margin, droop stays under 0.43 mV and history at 0 LSB at every crossing corner.
+- The comparator's offset stays within 1 mV and its delay under 4.3 ns. The DAC's step error at the major carries stays at 0.35 LSB.
+- hold_settle stays under 0.39 LSB everywhere, and the codes of a 10 ns interval span 259 to 317 with the external STOP within 3 LSB of the discriminator.
+- **ota_gain misses at both low-supply hot corners**: 57.7 dB at ss_1p14V_70C and 57.4 dB at ff_1p14V_70C against 60 dB. The output PMOS keeps only about 0.24 V of Vsd at a 0.9 V output there (DR-27 of the design review). It is not mended yet.
+- **reset_level misses at both low-supply hot corners**: 1.37 LSB at ss_1p14V_70C and 1.31 LSB at ff_1p14V_70C against 1 LSB. The integrator starts the shot that follows the no-STOP shot about 0.7 mV below the other two.
+  The same deck at ss_1p14V_70C with the logic of commit af6a05c (INT_RST and CLR one cycle after HOLD), rerun with ngspice directly with the truncation factor at 3 to 6, read 0.31 LSB, so the miss comes with the later reset: after a shot without STOP the integrator now integrates 40 ns longer into its rail, and its reset has 40 ns less before the next START, which the benches give 400 ns after the last.
+  That reset order is what keeps hold_settle inside its row (the note "Integrator reset inside the DAC's sampling"). A bound on the ramp of a shot without STOP, which DR-24 of the design review asks for, is the repair in view. It is not mended yet.
 
-No block stopped working at a crossing corner, so no new row was added. The misses above are rows already on the pending list.
+No block stopped working at a crossing corner.
+The four misses above are listed here and in the design review's open findings. They are not rows of the sign-off run, whose corners are the specification's three.

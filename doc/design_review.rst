@@ -178,7 +178,7 @@ A third reading took the netlists and waveforms of the drawn core and ran shots 
      - INT_RST rose 20 ns before SAMPLE fell, so the integrator's reset slewed the ramp and moved PBIAS while the DAC still sampled, and hold_settle read 0.545 LSB at ss_1p14V_0C.
      - minor
      - INT_RST and CLR rise one cycle after SAMPLE falls.
-     - row hold_settle at every corner (the note "Integrator reset inside the DAC's sampling").
+     - row hold_settle at every corner (the note "Integrator reset inside the DAC's sampling"). The later reset costs reset_level at the low-supply hot crossing corners, which is listed under the open findings.
    * - DR-26
      - The code slope keeps 3.5% inside its lower limit at ss_1p14V_0C, while the core's held_rate keeps 0.8% inside its upper limit at ff_1p26V_70C, so neither can move for the other.
      - minor
@@ -188,7 +188,7 @@ A third reading took the netlists and waveforms of the drawn core and ran shots 
      - ota_op read 57.4 dB at ff_1p14V_70C and 57.7 dB at ss_1p14V_70C against 60, because the output PMOS keeps about 0.24 V at a 0.9 V output.
      - minor
      - More Vsd margin on the output PMOS, checked against the ripple path, and both crossings kept as rows.
-     - not covered yet. ``make crossings`` records the figures ("Crossing corners").
+     - not covered yet. ``make crossings`` on the current circuits reads 57.7 dB at ss_1p14V_70C and 57.4 dB at ff_1p14V_70C ("Crossing corners").
 
 The same reading found these sound: the gain boost does not latch (cancellation 0.80 at ff_1p26V_0C, 0.88 with 3 sigma offsets on Mboost and both mirror halves), no node floats in reset, idle or between conversions, the SAMPLE and B switch orders and the S1, S2 and S3 orders are free of races, and the integrator holds its output within 0.2 mV between STOP and HOLD.
 These were read from netlists and waveforms and have no bench of their own.
@@ -236,6 +236,7 @@ Open findings
 
 These were seen in the runs of the drawn core and are not resolved yet.
 
-- The OTA's gain has little margin: 60.6 dB at ff_1p26V_70C, and 60.4 to 60.9 dB over ten mismatch samples there. The crossing corners were not run again on this amplifier.
-- With the boosted OTA TOP recovers more slowly after a long ramp at ss (7.4 mV above its idle level 1 ns before HOLD on a 30 ns shot, schematic core), which HOLD one cycle later offsets only in part. The sweep records the result ("Linearity between the chain's intervals").
-- The track loop of the sample-and-hold has no bench of its own.
+- The fast corner's transfer curve bows by up to 2.5 LSB between the chain's points (``make sweep``, "Linearity between the chain's intervals"). About half of it is the track loop of DR-22, and the rest lies in the sample-and-hold's transfer above 26 ns, likely the hold amplifier's gain at high output levels. The chain's fit rows are met.
+- At the low-supply hot crossing corners ss_1p14V_70C and ff_1p14V_70C the OTA's gain reads 57.7 and 57.4 dB (DR-27), and reset_level reads 1.37 and 1.31 LSB, because the integrator's later reset (DR-25) leaves it less time to recover from a shot without STOP ("Crossing corners").
+- The OTA's gain has little margin at the specification's corners: 60.6 dB at ff_1p26V_70C, and 60.4 to 60.9 dB over ten mismatch samples there.
+- The track loop of the sample-and-hold has no bench of its own (DR-22).

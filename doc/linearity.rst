@@ -4,62 +4,76 @@ Linearity between the chain's intervals
 The chain converts five intervals (2, 5, 10, 20 and 30 ns) and the fit rows judge the line through them.
 ``make sweep`` converts every whole nanosecond from 2 to 30 ns at the three corners of the specification, so that a bow or a step between the chain's points is seen too.
 It runs outside CI, in four decks of up to eight shots 400 ns apart (2 to 9, 10 to 17, 18 to 25 and 26 to 30 ns), through the extracted t2v_core with every other block from its schematic.
-Every deck gives its first START at 300 ns, and HOLD rises 80 to 100 ns after START.
+Every deck gives its first START at 300 ns, 10 ns before a rising CLK edge, and HOLD rises about 90 ns after START.
 
 Results
 -------
 
-The figures come from ``python3 scripts/sweep.py --jobs 5 --corners ss_1p14V_0C ff_1p26V_70C`` on the circuits of commit 430cad6 (the gain-boosted OTA, the top-level decoupling and HOLD one cycle later).
-The tt corner was not run on these circuits.
+The figures come from ``python3 scripts/sweep.py --jobs 4`` on commit 63e55d3 (INT_RST and CLR after the DAC's sampling, ngspice's truncation factor at 5).
+Each deck took 250 to 490 s of one core.
 Each cell gives the code and its distance in LSB from the line through all 29 points of its corner.
 
-========  ============================  ============================
-interval  ss_1p14V_0C code / off line   ff_1p26V_70C code / off line
-========  ============================  ============================
-2 ns      59 / -1.01                    73 / -0.72
-3 ns      83 / -1.60                    104 / -0.03
-4 ns      108 / -1.19                   134 / -0.34
-5 ns      133 / -0.78                   164 / -0.65
-6 ns      158 / -0.37                   194 / -0.96
-7 ns      183 / +0.04                   225 / -0.26
-8 ns      208 / +0.45                   255 / -0.57
-9 ns      233 / +0.86                   286 / +0.12
-10 ns     257 / +0.27                   316 / -0.19
-11 ns     282 / +0.67                   346 / -0.50
-12 ns     306 / +0.08                   377 / +0.20
-13 ns     331 / +0.49                   407 / -0.11
-14 ns     355 / -0.10                   438 / +0.58
-15 ns     380 / +0.31                   468 / +0.27
-16 ns     405 / +0.72                   499 / +0.97
-17 ns     430 / +1.13                   529 / +0.66
-18 ns     455 / +1.54                   560 / +1.35
-19 ns     479 / +0.95                   590 / +1.04
-20 ns     504 / +1.36                   620 / +0.73
-21 ns     528 / +0.77                   651 / +1.43
-22 ns     553 / +1.18                   681 / +1.12
-23 ns     577 / +0.59                   711 / +0.81
-24 ns     601 / +0.00                   741 / +0.50
-25 ns     625 / -0.59                   771 / +0.19
-26 ns     649 / -1.18                   801 / -0.11
-27 ns     673 / -1.77                   831 / -0.42
-28 ns     698 / -1.36                   861 / -0.73
-29 ns     723 / -0.95                   890 / -2.04
-30 ns     748 / -0.54                   920 / -2.34
-========  ============================  ============================
+========  ============================  ============================  ============================
+interval  tt_1p20V_27C code / off line  ss_1p14V_0C code / off line   ff_1p26V_70C code / off line
+========  ============================  ============================  ============================
+2 ns      66 / -0.08                    59 / -0.88                    74 / -0.54
+3 ns      93 / -0.30                    83 / -1.42                    104 / -0.82
+4 ns      121 / +0.48                   108 / -0.95                   134 / -1.11
+5 ns      148 / +0.26                   133 / -0.49                   164 / -1.39
+6 ns      175 / +0.03                   158 / -0.02                   195 / -0.67
+7 ns      202 / -0.19                   182 / -0.56                   225 / -0.96
+8 ns      230 / +0.59                   207 / -0.10                   256 / -0.24
+9 ns      257 / +0.37                   232 / +0.37                   286 / -0.53
+10 ns     284 / +0.15                   257 / +0.83                   317 / +0.19
+11 ns     311 / -0.07                   281 / +0.30                   347 / -0.10
+12 ns     338 / -0.29                   306 / +0.76                   378 / +0.62
+13 ns     365 / -0.51                   330 / +0.23                   408 / +0.34
+14 ns     392 / -0.73                   355 / +0.69                   439 / +1.05
+15 ns     420 / +0.05                   379 / +0.16                   469 / +0.77
+16 ns     447 / -0.17                   404 / +0.62                   500 / +1.48
+17 ns     474 / -0.39                   429 / +1.09                   530 / +1.20
+18 ns     502 / +0.39                   453 / +0.55                   561 / +1.91
+19 ns     529 / +0.17                   478 / +1.01                   591 / +1.63
+20 ns     556 / -0.06                   502 / +0.48                   621 / +1.35
+21 ns     583 / -0.28                   527 / +0.94                   651 / +1.06
+22 ns     610 / -0.50                   551 / +0.41                   681 / +0.78
+23 ns     638 / +0.28                   576 / +0.87                   712 / +1.49
+24 ns     665 / +0.06                   600 / +0.34                   741 / +0.21
+25 ns     692 / -0.16                   624 / -0.20                   771 / -0.08
+26 ns     720 / +0.62                   648 / -0.73                   801 / -0.36
+27 ns     747 / +0.40                   672 / -1.27                   831 / -0.64
+28 ns     774 / +0.18                   697 / -0.80                   860 / -1.93
+29 ns     801 / -0.04                   721 / -1.34                   890 / -2.21
+30 ns     828 / -0.26                   746 / -0.88                   920 / -2.50
+========  ============================  ============================  ============================
 
 Largest distances, and the intervals more than 1.5 LSB off the line through all 29 points:
 
-- ss_1p14V_0C: 1.77 LSB from the line through all 29 points, 2.07 LSB from the line through the chain's five; more than 1.5 LSB off at 18 and 27 ns.
-- ff_1p26V_70C: 2.34 LSB from the line through all 29 points, 2.34 LSB from the line through the chain's five; more than 1.5 LSB off at 29 and 30 ns.
+- tt_1p20V_27C: 0.73 LSB from the line through all 29 points, 0.77 LSB from the line through the chain's five; no interval more than 1.5 LSB off.
+- ss_1p14V_0C: 1.42 LSB from the line through all 29 points, 1.27 LSB from the line through the chain's five; no interval more than 1.5 LSB off.
+- ff_1p26V_70C: 2.50 LSB from the line through all 29 points, 2.63 LSB from the line through the chain's five; more than 1.5 LSB off at 18, 19, 28, 29 and 30 ns.
+
+The fast corner bows: the codes from 14 to 23 ns lie up to 1.9 LSB above the line and those above 27 ns up to 2.5 LSB below it.
 
 Causes
 ------
 
-- **First shot of each deck.** With the first START at 300 ns the first shots (2, 10, 18 and 26 ns) lie within about 0.7 LSB of the trend of their neighbours, against 1 to 1.5 LSB with the first START at 200 ns (the note on the first shot of the linearity sweep).
-- **Recovery before HOLD.** With the old OTA and HOLD 70 ns after START the codes bowed by up to 3.4 LSB at ss_1p14V_0C and 1.9 LSB at ff_1p26V_70C, because the sample-and-hold had not recovered from the ramp when HOLD came (the note on sample-and-hold settling at the top of the range).
-  A diagnostic deck of eight intervals (extracted core, old OTA) showed that the held voltage less the integrator output carried the bow, while the integrator output itself lay within 0.4 LSB of its line.
-  HOLD now rises one CLK cycle later, which brought that deck within 0.7 LSB of its line at ff_1p26V_70C and 1.2 LSB at ss_1p14V_0C.
-- **Top of the range with the boosted OTA.** The gain-boosted OTA recovers more slowly after a long ramp (the note on the gain boost of the OTA), and the codes above 26 ns at ss_1p14V_0C and above 28 ns at ff_1p26V_70C fall up to 2.3 LSB below the line.
-  This was not traced further and is not fixed.
+A diagnostic deck converted 2, 6, 10, 14, 18, 22, 26 and 30 ns in one transient at ff_1p26V_70C and tt_1p20V_27C, and read the integrator's output 1 ns before HOLD, TOP at that moment and before START, and HELD where SAMPLE falls (a copy of the sweep's run folder with those probes, commit 75058c1, truncation factor 7).
+Distances from each quantity's own line through the eight points, in LSB of 0.5 mV:
 
-The chain's own rows hold on these circuits (fit_error 1.61 LSB at worst against 6, fit_error_tt 0.79 against 3, in the CI run at commit e491a66).
+==============================  ==============================================
+quantity at ff_1p26V_70C        2, 6, 10, 14, 18, 22, 26 and 30 ns
+==============================  ==============================================
+code                            -1.42 -0.51 +0.39 +1.30 +1.20 +1.11 +0.01 -2.08
+integrator output before HOLD   +0.56 +0.03 -0.33 -0.44 -0.27 -0.03 +0.14 +0.33
+HELD when SAMPLE falls          -0.86 -0.80 -0.10 +0.83 +1.63 +1.50 +0.11 -2.31
+==============================  ==============================================
+
+- **The integrator is straight.** Its output before HOLD lies within 0.56 LSB of its line at ff and within 0.38 LSB at tt, so the bow is not in the gating, the sink or the integrator.
+- **The track loop has not settled at HOLD.** TOP, the hold amplifier's input in track mode, sat up to 0.93 mV from its mean 1 ns before HOLD, highest after the 30 ns ramp, and its level before START moved by 1.6 mV from the first shot of the deck to the last. What TOP holds when S2 opens is carried into HELD, which is DR-22 and DR-23 of the design review.
+  The same deck with S2 widened to 4 um (schematic and layout, the note "Wider S2 and the core's held rate") kept TOP within 0.12 mV at every shot and halved the bow of HELD, to between -1.32 and +0.93 LSB, with the code at 30 ns still 1.83 LSB below its line.
+- **The rest is in the sample-and-hold's transfer at the top of the range.** With TOP settled, HELD less the integrator output still bends by about 1.5 LSB above 26 ns at ff. The hold amplifier's gain falls at high output levels at ff (60.6 dB is its lowest over the ramp and held ranges, the OTA operating-point bench), which is the likely cause. This was not traced further.
+- **First shot of each deck.** The first shots (2, 10, 18 and 26 ns) lie within about 0.7 LSB of the trend of their neighbours.
+
+Neither the wider S2 nor a change to the hold amplifier is in the design yet, so the ff bow is open.
+The chain's own rows hold at every corner (fit_error and fit_error_tt in the README's table).
