@@ -5,7 +5,7 @@ brevflight converts the interval between a START edge and the first STOP edge af
 A 20 uA current, mirrored 1:2 from the 10 uA bench reference, is steered into an integrator for exactly the interval.
 A flip-around sample-and-hold keeps the integrator's output while the integrator resets, and a 10-bit SAR ADC with a binary cmim DAC converts it against VREFN and VREFP.
 The code is (V_held - VREFN)/0.5 mV, so it starts near 14 codes (the integrator's reset level, VCM plus offsets) and rises by about 27.5 codes/ns at tt.
-The figures below are from schematic netlists with estimated wire loads. The core is not drawn yet.
+Bias, gating, the integrator and the sample-and-hold are drawn as one cell, t2v_core, and every whole-chip bench simulates its extracted netlist with every other block from its schematic.
 
 Pins
 ----
@@ -66,11 +66,12 @@ The logic synchronises STARTED and raises HOLD 80 to 100 ns after START.
 The DAC samples the held voltage for two cycles, and ten decisions follow, MSB first.
 One cycle after the DAC's sampling ends, HOLD falls and CLR and INT_RST rise, so the integrator's reset never disturbs the held voltage while the DAC samples it.
 DONE rises about 330 ns after START and CLR falls one cycle later, so shots can follow every 400 ns.
+At 1.14 V and 70 C a shot 400 ns after a shot without STOP starts its ramp about 0.7 mV low, 1.3 to 1.4 LSB (the crossing record), so a spacing of 400 ns holds the reset level to 1 LSB only at the specification's three corners.
 
 Results
 -------
 
-From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone), every figure on the schematic netlists. The corner is where the row has the least margin. A row with no figure was not built yet.
+From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone at commit 1e3a3a0). The corner is where the row has the least margin, and the netlist column says whether the bench simulated the extracted t2v_core or schematics only. A row with no figure was not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -79,131 +80,199 @@ From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone), every fi
      - limit
      - worst
      - corner
+     - netlist
      - signoff's verdict
    * - function_tt
      - at least 200, at most 500 code
-     - 292
+     - 285
      - tt_1p20V_27C
+     - extracted core
      - met on the schematic
    * - function
      - at least 200, at most 500 code
-     - 263
+     - 258
      - ss_1p14V_0C
+     - extracted core
      - met on the schematic
    * - monotonic
      - at least 1
      - 1
      - tt_1p20V_27C
+     - extracted core
      - met on the schematic
    * - fit_error_tt
      - at most 3 LSB
-     - 0.306
+     - 0.222
      - tt_1p20V_27C
+     - extracted core
      - met on the schematic
    * - fit_error
      - at most 6 LSB
-     - 1.053
-     - ss_1p14V_0C
+     - 2.115
+     - ff_1p26V_70C
+     - extracted core
      - met on the schematic
    * - slope
      - at least 23.8, at most 32.2 codes/ns
-     - 24.9255
+     - 24.5354
      - ss_1p14V_0C
+     - extracted core
      - met on the schematic
    * - code_min
      - at least 16 code
-     - 64
+     - 59
      - ss_1p14V_0C
+     - extracted core
      - met on the schematic
    * - code_max
      - at most 1007 code
-     - 941
+     - 920
      - ff_1p26V_70C
+     - extracted core
      - met on the schematic
    * - code_min_mismatch
      - at least 16 code
-     - 47.3837
+     - 38.2686
      - ss_1p14V_0C, 3sigma of 10 samples
+     - extracted core
      - met on the schematic
    * - code_max_mismatch
      - at most 1007 code
-     - 978.043
+     - 942.749
      - ff_1p26V_70C, 3sigma of 10 samples
+     - extracted core
      - met on the schematic
    * - ripple_shift
      - at most 4 LSB
-     - 5
-     - ff_1p26V_70C
-     - missed on the schematic
+     - 3
+     - ss_1p14V_0C
+     - extracted core
+     - met on the schematic
    * - droop
      - at most 0.7 mV
-     - 0.0384
+     - 0.3667
      - ff_1p26V_70C
+     - extracted core
      - met on the schematic
    * - ext_stop
      - at most 6 LSB
      - 2
      - tt_1p20V_27C
+     - extracted core
      - met on the schematic
    * - power
      - at most 1 mW
-     - 0.418663
+     - 0.477844
      - tt_1p20V_27C
+     - extracted core
      - met on the schematic
    * - stability_integrator
      - at least 60 deg
-     - 96.5394
+     - 82.7558
      - ff_1p26V_70C
+     - schematic
      - met on the schematic
    * - stability_hold
      - at least 60 deg
-     - 65.6885
+     - 62.0744
      - ff_1p26V_70C
+     - schematic
      - met on the schematic
    * - model_agreement
      - at most 2 LSB
      - none
+     -  
      -  
      - not measured
    * - model_inl
      - at most 1.5 (stretch) LSB
      - none
      -  
+     -  
      - not measured (stretch)
    * - time_noise
      - at most 40 (stretch) ps
-     - 39.8324
+     - 38.3514
      - tt_1p20V_27C
+     - schematic
      - met on the schematic (stretch)
    * - logic_bench
      - at most 0 count
      - none
+     -  
      -  
      - not measured
    * - flow_setup_slack
      - at least 0 ns
      - none
      -  
+     -  
      - not measured
    * - flow_hold_slack
      - at least 0 ns
      - none
+     -  
      -  
      - not measured
    * - flow_violations
      - at most 0 count
      - none
      -  
+     -  
      - not measured
    * - ripple_pin_step
      - at least 19 mV
-     - 16.241
-     - ss_1p14V_0C
-     - missed on the schematic
+     - 32.207
+     - ff_1p26V_70C
+     - extracted core
+     - met on the schematic
    * - ripple_placement
      - at most 0.5 ns
-     - 0.13
+     - 0.064
      - ss_1p14V_0C
+     - extracted core
+     - met on the schematic
+   * - history
+     - at most 1 LSB
+     - 0
+     - tt_1p20V_27C
+     - extracted core
+     - met on the schematic
+   * - hold_settle
+     - at most 0.5 LSB
+     - 0.3344
+     - ff_1p26V_70C
+     - extracted core
+     - met on the schematic
+   * - reset_level
+     - at most 1 LSB
+     - 0.8538
+     - ff_1p26V_70C
+     - extracted core
+     - met on the schematic
+   * - sum_headroom
+     - at least 0.28 V
+     - 0.289774
+     - ff_1p26V_70C
+     - extracted core
+     - met on the schematic
+   * - ota_gain
+     - at least 60 dB
+     - 60.5632
+     - ff_1p26V_70C
+     - schematic
+     - met on the schematic
+   * - ota_saturation
+     - at least 50 mV
+     - 65.1657
+     - ss_1p14V_0C
+     - schematic
+     - met on the schematic
+   * - dac_dnl_mismatch
+     - at most 1 LSB
+     - 0.347454
+     - tt_1p20V_27C, 3sigma of 10 samples
+     - schematic
      - met on the schematic
 
 Test procedure
