@@ -102,7 +102,7 @@ The findings below come from that reading and from the netlists and waveforms of
    * - DR-13
      - Droop was measured on the schematic sample_hold alone, with no integrator reset during hold. INT_RST drops the integrator output by about 0.46 V one cycle after HOLD, and every fF of coupling onto the hold amplifier's TOP moves HELD by about 0.46 mV.
      - serious
-     - The droop bench runs a 30 ns and a 2 ns shot through t2v_core with the real HOLD and INT_RST order and sar_dac on HELD, and measures 1 us from 20 ns after the DAC stops sampling. TOP and SUM are shielded by VSS in the layout.
+     - The droop bench runs a 30 ns and a 2 ns shot through t2v_core with the real HOLD and INT_RST order and sar_dac on HELD, and measures 1 us from 40 ns after INT_RST rises, one cycle after the DAC stops sampling. TOP and SUM are shielded by VSS in the layout.
      - row droop, on the extracted t2v_core, whose layout keeps TOP and SUM between VSS shields.
    * - DR-14
      - A supply step while the DAC samples moves the 20 ns code by up to 5 LSB at ff, because the sampling switches' drivers and the PMOS switches' wells sit on VDD and PBIAS had no bypass to VDD.
@@ -113,7 +113,7 @@ The findings below come from that reading and from the netlists and waveforms of
      - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
      - serious
      - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff), each deck ends 20 ns after its last DONE, and the sign-off run runs at most four simulations at once. The sign-off run should stay under 150 core-minutes.
-     - still open: the CI run at commit 3785579 took 158.0 core-minutes with at most 4 simulations at a time (the README's record), and the one at e491a66 151.6, both over the budget.
+     - the CI log and the README's record: the clean-clone CI run at commit 1e3a3a0 took 94.9 core-minutes in all (93.8 in the sign-off run's simulations), with at most 4 simulations at a time, after the whole-chip benches set ngspice's truncation factor to 5 (the note "Time step of the whole-chip benches"). The run at commit 3785579 had taken 158.0.
    * - DR-16
      - A power bench that reads the flow's netlist finds no file in a fresh clone, because benches share no results.
      - serious
