@@ -24,6 +24,6 @@ XMdrive OUT x VSS VSS sg13_lv_nmos w=36u l=1u ng=12 ad=6.84p as=7.74p pd=40.56u 
 XMsource OUT PBIAS VDD VDD sg13_lv_pmos w=120u l=1u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u   $ 6 bias units, 120 uA, 80 mV into saturation at 0.9 V and ss. Kept narrow because its drain junction and overlap carry supply steps onto OUT
 
 * MILLER COMPENSATION
-XRzero x zero VSS rppd w=1u l=8u b=0   $ 2.1 kohm, LHP zero above the crossing with either hold load
+XRzero x zero VSS rppd w=1u l=16u b=0   $ 4.2 kohm, LHP zero near the crossing, for the follower loop in track
 XCmiller zero OUT cap_cmim w=24u l=24u   $ 0.86 pF, both loops cross near 40 MHz
 .ends ota

@@ -53,7 +53,7 @@ OTA = {
     "boost": dict(w=0.5, l=2.5, ng=1),
     "drive": dict(w=36, l=1, ng=12),
     "source": dict(w=120, l=1, ng=24),
-    "rzero": dict(w=1, l=8),
+    "rzero": dict(w=1, l=16),
     "cmiller": dict(w=24, l=24),
 }
 
@@ -451,13 +451,14 @@ def hold_strip(d):
         inverter("HOLD", "h_mid1"), inverter("h_mid1", "held"),
         inverter("held", "h_mid2"), inverter("h_mid2", "held1"),
         inverter("held1", "h_mid3"), inverter("h_mid3", "held2"),
-        nor("held", "held2", "s2n", "h_stack2"),
+        nor("held", "held2", "s2n", "h_stack2"), inverter("s2n", "s2b"),
         nor("held1", "held2", "s1n", "h_stack1"), inverter("s1n", "s1p"),
         nand("held", "held2", "s3p", "h_stack3"), inverter("s3p", "s3n"))
     nmos = (logic_n + amp_n
             + [Mos("nmos", "ramp", "s1n", "BOT", 2.0),
                Mos("nmos", "BOT", "s3n", "HELD", 4.0),
-               Mos("nmos", "HELD", "s2n", "TOP", 0.5)])
+               Mos("nmos", "HELD", "s2n", "TOP", 4.0),
+               Mos("nmos", "TOP", "s2b", "TOP", 2.0)])               # S2's charge dummy
     pmos = (logic_p
             + [Mos("pmos", "ramp", "s1p", "BOT", 4.0), Mos("pmos", "BOT", "s3p", "HELD", 8.0)]
             + amp_p)
