@@ -26,5 +26,11 @@ That share was not separated from the rest of the change in these runs.
 Fix
 ---
 
-None yet, and S2 stays at 0.5 um.
-The widening needs the held rate and the code slope to be read without the fixed pedestal, or another balance of C_int and the sink, checked against the slope row at ss_1p14V_0C (DR-26).
+S2 is 4 um wide, and a half-width NMOS dummy with its drain and source on TOP is driven from S2's gate through one inverter.
+It takes back the channel charge and the overlap kick that S2 leaves on TOP when it opens.
+On the schematic (``signoff sim signoff/t2v_core.toml core_block --schematic``) the held rate at ff_1p26V_70C went from 16.41 mV/ns with the 0.5 um S2 to 16.33 with the wide S2 and its dummy.
+
+The slow corner moved the other way, from 12.90 to 12.37 mV/ns on the schematic.
+The held level before START rose from 0.3452 to 0.3503 V there, because with the narrow S2 TOP had not recovered 45 ns after the integrator's reset was released.
+The old figure at ss held that error, so the held rate at ss now sits close to its lower limit.
+``signoff run signoff/t2v_core.toml`` on the drawn core with S2, its dummy and the longer Rzero of the note "Track loop phase margin" passed, with held_rate at 11.96 (ss), 13.84 (tt) and 15.88 mV/ns (ff).
