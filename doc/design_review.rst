@@ -188,7 +188,7 @@ A third reading took the netlists and waveforms of the drawn core and ran shots 
      - ota_op read 57.4 dB at ff_1p14V_70C and 57.7 dB at ss_1p14V_70C against 60, because the output PMOS keeps about 0.24 V at a 0.9 V output.
      - minor
      - More Vsd margin on the output PMOS, checked against the ripple path, and both crossings kept as rows.
-     - not covered yet. ``make crossings`` on the current circuits reads 57.7 dB at ss_1p14V_70C and 57.4 dB at ff_1p14V_70C ("Crossing corners").
+     - not covered yet. ``make crossings`` on the current circuits reads 57.7 dB at ss_1p14V_70C and 57.4 dB at ff_1p14V_70C ("Crossing corners"). No sizing of the output stage alone fits: a 288 um / 2 um source reads 61.0 and 60.8 dB there but slows PBIAS at power-up and fails held_rate at ss_1p14V_0C on the drawn core (the notes "Output source at the top of the ramp at low supply" and "PBIAS start-up with a long output source").
 
 The same reading found these sound: the gain boost does not latch (cancellation 0.80 at ff_1p26V_0C, 0.88 with 3 sigma offsets on Mboost and both mirror halves), no node floats in reset, idle or between conversions, the SAMPLE and B switch orders and the S1, S2 and S3 orders are free of races, and the integrator holds its output within 0.2 mV between STOP and HOLD.
 These were read from netlists and waveforms and have no bench of their own.
