@@ -34,7 +34,7 @@ Vbits bits_src 0 0
 Rbits bits_src bits 50
 
 * CORE WITH THE DAC ON HELD
-Xcore iref start stop clr vcm int_rst hold held started stopped vdd 0 t2v_core
+Xcore iref start stop clr vcm vrefp int_rst hold held started stopped vdd 0 t2v_core
 Xbuf_started started started_l vdd 0 sg13g2_buf_1
 Xbuf_stopped stopped stopped_l vdd 0 sg13g2_buf_1
 Xdac held vrefp vrefn vcm top sample bits bits bits bits bits bits bits bits bits bits vdd 0 sar_dac

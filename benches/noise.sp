@@ -32,7 +32,7 @@ Vsink_clr sink_clr_src 0 {vdd}
 Rsink_clr sink_clr_src sink_clr 50
 Vsink_sum sink_sum_src 0 0.32
 Rsink_sum sink_sum_src sink_sum 10
-Xsink_gating sink_start sink_stop sink_clr sink_nbias sink_sum sink_vcm sink_started sink_stopped vdd 0 gating
+Xsink_gating sink_start sink_stop 0 sink_clr sink_nbias sink_sum sink_vcm sink_started sink_stopped vdd 0 gating
 Csink_started sink_started 0 10f
 Csink_stopped sink_stopped 0 10f
 

@@ -13,7 +13,7 @@ Vext ext_src 0 pwl(0 0 1150n 0 1150.2n {vdd} 1154n {vdd} 1154.2n 0)
 
 .tran 1n 1490n
 .save v(vdd) v(done) v(noret) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.xcore.ramp) v(xdut.held) v(xdut.sample)
++ v(xdut.xcore.ramp) v(xdut.held) v(xdut.sample) v(xdut.top) v(xdut.hold)
 
 .control
 run
@@ -81,5 +81,14 @@ meas tran held_last_max max v(xdut.held) from=$&tlast to=$&tsample_end
 meas tran held_last_min min v(xdut.held) from=$&tlast to=$&tsample_end
 let sampled_move = (held_last_max - held_last_min) / 0.5m
 echo "held_move_sampling_lsb = $&sampled_move"
+
+* TOP PLATE AND HELD DURING THE NO-STOP CONVERSION
+meas tran thold1 when v(xdut.hold)=$&half rise=1
+meas tran top_min_v min v(xdut.top) from=$&thold1 to=$&tdone1
+meas tran held_max_v max v(xdut.held) from=$&thold1 to=$&tdone1
+let held_headroom_v = vdd_end - held_max_v
+echo "top_min_v = $&top_min_v"
+echo "held_max_v = $&held_max_v"
+echo "held_headroom_v = $&held_headroom_v"
 .endc
 .end

@@ -11,7 +11,7 @@ Xmux_stop fe_s ext_s EXT_SEL stop_g VDD VSS stop_mux
 Xdecap VDD VSS decap
 
 * TIME TO VOLTAGE
-Xcore IREF start_g stop_g clr VCM int_rst hold held started stopped VDD VSS t2v_core
+Xcore IREF start_g stop_g clr VCM VREFP int_rst hold held started stopped VDD VSS t2v_core
 
 * SAR ADC
 Xdac held VREFP VREFN VCM top sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 VDD VSS sar_dac

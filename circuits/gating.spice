@@ -1,4 +1,4 @@
-.subckt gating START STOP CLR NBIAS SUM VCM STARTED STOPPED VDD VSS
+.subckt gating START STOP BOUND CLR NBIAS SUM VCM STARTED STOPPED VDD VSS
 
 * CLEAR AND FLIP-FLOPS
 XMclrp clrb CLR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ drives four clear gates
@@ -12,13 +12,15 @@ Xbs2 started_b STARTED VDD VSS gating_inv_2
 Xbp1 q_stop stopped_b VDD VSS gating_inv_1
 Xbp2 stopped_b STOPPED VDD VSS gating_inv_2
 
-* WINDOW, WIN = STARTED AND NOT STOPPED
+* WINDOW, WIN = STARTED AND NOT STOPPED AND NOT BOUND
 Xdly1 q_stop stop_d1 VDD VSS gating_inv_1
 Xdly2 stop_d1 stop_d2 VDD VSS gating_inv_1
-XMwp1 wmid started_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ NOR2, stacked PMOS twice the NMOS
-XMwp2 win stop_d2 wmid VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMwp1 wmid1 BOUND VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u   $ NOR3, three stacked PMOS at the pull-up of the former NOR2
+XMwp2 wmid2 started_b wmid1 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u   $ BOUND at the rail, so wmid1 waits at VDD and START charges one inner node as before
+XMwp3 win stop_d2 wmid2 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 XMwn1 win started_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMwn2 win stop_d2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMwn3 win BOUND VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * STEERING DRIVERS
 Xdw1 win win_b VDD VSS gating_inv_1

@@ -28,7 +28,7 @@ Pins
    * - VCM, VREFN, VREFP
      - in
      - 0.35 V, 0.343 V, 0.855 V
-     - amplifier common mode and ADC references, full scale 0.512 V
+     - amplifier common mode and ADC references, full scale 0.512 V. VREFP also sets the ramp bound
    * - START
      - in
      - logic, pulses of 4 ns or more
@@ -66,6 +66,7 @@ The logic synchronises STARTED and raises HOLD 80 to 100 ns after START.
 The DAC samples the held voltage for two cycles, and ten decisions follow, MSB first.
 One cycle after the DAC's sampling ends, HOLD falls and CLR and INT_RST rise, so the integrator's reset never disturbs the held voltage while the DAC samples it.
 DONE rises about 330 ns after START and CLR falls one cycle later, so shots can follow every 400 ns.
+A shot without a STOP is ended by the ramp bound, a comparator that closes the window once the integrator output passes about 0.82 V, so HELD stays near 0.95 V and the code reads 1023 with NORET high.
 At 1.14 V and 70 C a shot 400 ns after a shot without STOP starts its ramp about 0.7 mV low, 1.3 to 1.4 LSB (the crossing record), so a spacing of 400 ns holds the reset level to 1 LSB only at the specification's three corners.
 
 Results

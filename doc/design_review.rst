@@ -172,8 +172,8 @@ A third reading took the netlists and waveforms of the drawn core and ran shots 
    * - DR-24
      - With no STOP, or a STOP later than about 40 ns, HELD ends near VDD and the SAR's first trial pulls the DAC's top plate to -0.175 V at ss_1p14V_0C and -0.265 V at ff_1p26V_70C, which overstresses the comparator's input devices and forward-biases the top switch's drain junction.
      - serious
-     - Bound the excursion at its cause (the ramp, HELD, or no conversion after NORET with a bound for late STOPs), with CODE 1023 and NORET keeping their meaning.
-     - not covered yet.
+     - A continuous-time comparator on the ramp against VREFP (circuits/ramp_bound.spice) closes the gating window through a NOR3 without setting STOPPED, so NORET keeps its meaning and HELD ends between about 0.9 and 0.97 V, above full scale.
+     - shot10 prints top_min_v, held_max_v and held_headroom_v for its shot without STOP. The 30 ns code on the extracted core moved by 4 LSB at ss_1p14V_0C, which is open (the note "Code shift with the ramp bound strip").
    * - DR-25
      - INT_RST rose 20 ns before SAMPLE fell, so the integrator's reset slewed the ramp and moved PBIAS while the DAC still sampled, and hold_settle read 0.545 LSB at ss_1p14V_0C.
      - minor

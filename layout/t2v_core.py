@@ -338,6 +338,12 @@ def nor(a, b, y, stack, wn=0.5, wp=2.0):
             [Mos("pmos", stack, a, "VDD", wp), Mos("pmos", y, b, stack, wp)])
 
 
+def nor3(a, b, c, y, stack1, stack2, wn=0.5, wp=3.0):
+    return ([Mos("nmos", y, a, "VSS", wn), Mos("nmos", y, b, "VSS", wn), Mos("nmos", y, c, "VSS", wn)],
+            [Mos("pmos", stack1, a, "VDD", wp, ng=2), Mos("pmos", stack2, b, stack1, wp, ng=2),
+             Mos("pmos", y, c, stack2, wp, ng=2)])
+
+
 def flip_flop(p, d, ck, q):
     """The gating flip-flop: master and slave transmission-gate latches with clear."""
     n = [Mos("nmos", p + "ckb", ck, "VSS", 0.4), Mos("nmos", p + "ck2", p + "ckb", "VSS", 0.4),
@@ -398,18 +404,37 @@ def ota(p, inp, inn, out):
     return nmos, pmos
 
 
+def ramp_bound(out):
+    """The ramp's continuous-time comparator against VREFP, with its output inverter."""
+    nmos = [Mos("nmos", "r_tail", "NBIAS", "VSS", 2, 2, 2),
+            Mos("nmos", "r_out", "ramp", "r_tail", 4, 1, 4),
+            Mos("nmos", "r_d", "VREFP", "r_tail", 2, 1, 2),
+            Mos("nmos", out, "r_out", "VSS", 0.5)]
+    pmos = [Mos("pmos", "r_d", "r_d", "VDD", 2, 1),
+            Mos("pmos", "r_out", "r_d", "VDD", 2, 1),
+            Mos("pmos", out, "r_out", "VDD", 1.0)]
+    return nmos, pmos
+
+
 def gating_strip(d):
     nmos, pmos = gather(
         inverter("win", "win_b"), inverter("win_b", "steer", 1.0, 2.0),
         inverter("win_b", "win_c"), inverter("win_c", "dump", 1.0, 2.0),
-        nor("started_b", "stop_d2", "win", "wmid"),
+        nor3("bound", "started_b", "stop_d2", "win", "wmid1", "wmid2"),
         inverter("q_stop", "stop_d1"), inverter("stop_d1", "stop_d2"),
         inverter("q_stop", "stopped_b"), inverter("stopped_b", "STOPPED", 1.0, 2.0),
         inverter("q_start", "started_b"), inverter("started_b", "STARTED", 1.0, 2.0),
         flip_flop("b_", "q_start", "STOP", "q_stop"),
         flip_flop("a_", "VDD", "START", "q_start"),
         inverter("CLR", "clrb"))
-    exits = {net: "left" for net in ("START", "STOP", "CLR", "STARTED", "STOPPED", "steer", "dump")}
+    exits = {net: "left" for net in ("START", "STOP", "CLR", "STARTED", "STOPPED", "steer", "dump", "bound")}
+    return Strip(d, nmos, pmos, tracks_of(nmos, pmos, last=["wmid1", "wmid2", "bound"]), exits)
+
+
+def bound_strip(d):
+    """The ramp bound in a short strip of its own, so that its output's stubs cross few tracks."""
+    nmos, pmos = ramp_bound("bound")
+    exits = {net: "left" for net in ("ramp", "VREFP", "NBIAS", "bound")}
     return Strip(d, nmos, pmos, tracks_of(nmos, pmos), exits)
 
 
@@ -559,12 +584,13 @@ class Lanes:
                 self.drawing.wire(4, self.x[net], low, self.x[net], high)
 
 
-PORTS = ["IREF", "START", "STOP", "CLR", "VCM", "INT_RST", "HOLD", "HELD", "STARTED", "STOPPED", "VDD", "VSS"]
+PORTS = ["IREF", "START", "STOP", "CLR", "VCM", "VREFP", "INT_RST", "HOLD", "HELD", "STARTED", "STOPPED", "VDD", "VSS"]
 
 
 def build():
     d = Drawing("t2v_core")
-    gating, bias, integrator, hold = strips = [gating_strip(d), bias_strip(d), integrator_strip(d), hold_strip(d)]
+    gating, bias, integrator, hold, bound = strips = [gating_strip(d), bias_strip(d), integrator_strip(d),
+                                                      hold_strip(d), bound_strip(d)]
     r_nbias, r_pbias = Resistor(d, 0.5, 40), Resistor(d, 0.5, 2)
     r_zero_i, r_zero_h = [Resistor(d, OTA["rzero"]["w"], OTA["rzero"]["l"]) for _ in range(2)]
     c_nbias, c_pbias = Capacitor(d, 26, "right"), Capacitor(d, 26, "right")
@@ -574,8 +600,8 @@ def build():
 
     # LEFT CORRIDOR: SUPPLIES ON METAL2, SIGNALS ON METAL4
     vss_x, vdd_x = (0.4, 2.4), (3.0, 5.0)
-    left = Lanes(d, 5.8, ["START", "STOP", "CLR", "STARTED", "STOPPED", "steer", "dump", "IREF",
-                          "NBIAS", "pdiode", "PBIAS", "VCM", "INT_RST", "i_x", "ramp", "HOLD", "HELD", "h_x"])
+    left = Lanes(d, 5.8, ["START", "STOP", "CLR", "STARTED", "STOPPED", "steer", "dump", "bound", "IREF",
+                          "NBIAS", "pdiode", "PBIAS", "VCM", "VREFP", "INT_RST", "i_x", "ramp", "HOLD", "HELD", "h_x"])
     x0 = snap(left.right + 1.0)
 
     # STRIPS, BOTTOM TO TOP
