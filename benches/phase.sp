@@ -38,15 +38,21 @@ foreach shot 1 2 3
   meas tran thold when v(xdut.hold)=$&half rise=$shot
   let thold$shot = thold
   let tdone$shot = tdone
+  let theld = thold + 30n
+  unlet held
+  meas tran held find v(xdut.held) at=$&theld
+  let held$shot = held
 end
 let delay_early = (thold1 - 308.1n) * 1e9
 let delay_late = (thold2 - 710.6n) * 1e9
 let difference = abs(code1 - code2)
+let held_difference = abs(held1 - held2) / 0.5m
 echo "code_early = $&code1"
 echo "code_late = $&code2"
 echo "hold_delay_early_ns = $&delay_early"
 echo "hold_delay_late_ns = $&delay_late"
 echo "phase_shift_lsb = $&difference"
+echo "phase_held_shift_lsb = $&held_difference"
 
 * LATE STOP, OVER RANGE
 let tnoret = tdone3 + 5n
