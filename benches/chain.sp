@@ -5,13 +5,13 @@ chain: intervals of 2, 5, 10, 20 and 30 ns through the whole converter
 .include benches/fixture.spice
 
 * FIVE SHOTS, STOP BY DISCRIMINATOR
-* The first four START 10 ns before a rising CLK edge. The 30 ns shot starts 2 ns before one,
+* The first four START 10 ns before a rising CLK edge. The 30 ns shot starts 3 ns before one,
 * so its HOLD comes at the earliest phase, 20 ns sooner after STOP than in the others.
 Vstart start_src 0 pwl(0 0 300n 0 300.2n {vdd} 304n {vdd} 304.2n 0 700n 0 700.2n {vdd} 704n {vdd} 704.2n 0
-+ 1100n 0 1100.2n {vdd} 1104n {vdd} 1104.2n 0 1500n 0 1500.2n {vdd} 1504n {vdd} 1504.2n 0 1908n 0 1908.2n {vdd} 1912n {vdd} 1912.2n 0)
++ 1100n 0 1100.2n {vdd} 1104n {vdd} 1104.2n 0 1500n 0 1500.2n {vdd} 1504n {vdd} 1504.2n 0 1907n 0 1907.2n {vdd} 1911n {vdd} 1911.2n 0)
 Vfe fe_src 0 pwl(0 0.3 302n 0.3 302.2n 0.95 306n 0.95 306.2n 0.3 705n 0.3 705.2n 0.95 709n 0.95 709.2n 0.3
 + 1110n 0.3 1110.2n 0.95 1114n 0.95 1114.2n 0.3 1520n 0.3 1520.2n 0.95 1524n 0.95 1524.2n 0.3
-+ 1938n 0.3 1938.2n 0.95 1942n 0.95 1942.2n 0.3)
++ 1937n 0.3 1937.2n 0.95 1941n 0.95 1941.2n 0.3)
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
@@ -31,7 +31,7 @@ let start_times[0] = 300n
 let start_times[1] = 700n
 let start_times[2] = 1100n
 let start_times[3] = 1500n
-let start_times[4] = 1908n
+let start_times[4] = 1907n
 foreach interval 2 5 10 20 30
   let tstart = start_times[shot]
   let shot = shot + 1

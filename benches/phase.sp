@@ -6,19 +6,19 @@ phase: 30 ns with START just before and just after a rising CLK edge, then a STO
 .include benches/fixture.spice
 
 * SHOTS, START 4 NS WIDE
-* CLK rises at 10 ns and every 20 ns after. The first START comes 2 ns before the edge at 310 ns,
+* CLK rises at 10 ns and every 20 ns after. The first START comes 3 ns before the edge at 310 ns,
 * so the logic sees STARTED at that edge and HOLD comes as early as it can. The second comes
 * 0.5 ns after the edge at 710 ns, so STARTED waits a whole cycle and HOLD as late as it can.
-Vstart start_src 0 pwl(0 0 308n 0 308.2n {vdd} 312n {vdd} 312.2n 0 710.5n 0 710.7n {vdd} 714.5n {vdd} 714.7n 0
+Vstart start_src 0 pwl(0 0 307n 0 307.2n {vdd} 311n {vdd} 311.2n 0 710.5n 0 710.7n {vdd} 714.5n {vdd} 714.7n 0
 + 1100n 0 1100.2n {vdd} 1104n {vdd} 1104.2n 0)
-Vfe fe_src 0 pwl(0 0.3 338n 0.3 338.2n 0.95 342n 0.95 342.2n 0.3 740.5n 0.3 740.7n 0.95 744.5n 0.95 744.7n 0.3
+Vfe fe_src 0 pwl(0 0.3 337n 0.3 337.2n 0.95 341n 0.95 341.2n 0.3 740.5n 0.3 740.7n 0.95 744.5n 0.95 744.7n 0.3
 + 1160n 0.3 1160.2n 0.95 1164n 0.95 1164.2n 0.3)
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
 .tran 1n 1450n
 .save v(vdd) v(done) v(noret) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.hold) v(xdut.held) v(xdut.top)
++ v(xdut.hold) v(xdut.held) v(xdut.top) v(xdut.started)
 
 .control
 run
@@ -43,12 +43,21 @@ foreach shot 1 2 3
   meas tran held find v(xdut.held) at=$&theld
   let held$shot = held
 end
-let delay_early = (thold1 - 308.1n) * 1e9
+let delay_early = (thold1 - 307.1n) * 1e9
 let delay_late = (thold2 - 710.6n) * 1e9
 let difference = abs(code1 - code2)
 let held_difference = abs(held1 - held2) / 0.5m
+
+* Both shots must have met the edges they were placed for, or the figures fail.
+if delay_early > 90 or delay_late < 90
+  let difference = 1000
+  let held_difference = 1000
+end
 echo "code_early = $&code1"
 echo "code_late = $&code2"
+meas tran tstarted when v(xdut.started)=$&half rise=1
+let started_lead = (310.1n - tstarted) * 1e9
+echo "started_before_edge_ns = $&started_lead"
 echo "hold_delay_early_ns = $&delay_early"
 echo "hold_delay_late_ns = $&delay_late"
 echo "phase_shift_lsb = $&difference"
