@@ -162,18 +162,18 @@ A third reading took the netlists and waveforms of the drawn core and ran shots 
    * - DR-22
      - In track mode the hold amplifier is a follower through S2 (0.5 um, 2.5 to 3.75 kohm) onto about 1 pF at TOP, a pole near the loop's crossing. The loop showed 37 to 43 degrees of phase margin at the fast corners, and TOP rang by 26 mV after a 30 ns ramp.
      - serious
-     - S2 about 4 um wide, so its pole lies above 300 MHz, and a stability bench of the sample-and-hold in track mode driving the tracking DAC.
-     - not covered yet. A trial with S2 at 4 um on the drawn core (``signoff run signoff/t2v_core.toml``, commit 75058c1 with S2 widened in the schematic and the layout) passed DRC and LVS, but held_rate read 16.28 mV/ns at ff_1p26V_70C against 16.1, because core_block's held step takes in S2's larger charge. It was not kept.
+     - S2 is 4 um wide with a half-width charge dummy on TOP, so its pole lies above 300 MHz and its larger charge does not reach the held step. S2 alone left the track loop at 54.5 degrees at ff_1p26V_70C, so the Miller zero resistor of the OTA went from 2.1 to 4.2 kohm (the notes "Wider S2 and the core's held rate" and "Track loop phase margin").
+     - row stability_track (benches/stab_track.sp, the loop in track with the integrator driving it and the DAC sampling HELD) at every corner, and held_rate of the drawn core.
    * - DR-23
      - HOLD comes 80.6 to 100.6 ns after START, depending on START's phase against CLK, and the 30 ns code moved by up to 14 LSB over four phases at ss_1p14V_0C, because TOP had not recovered from the ramp at the earliest HOLD.
      - serious
-     - The track loop of DR-22 settles to 0.5 LSB by the earliest HOLD after a 30 ns interval, with one more CLK cycle before HOLD only if it cannot.
-     - not covered yet: no bench fires START at the earliest and the latest phase.
+     - The faster track loop of DR-22 settles by the earliest HOLD, so no CLK cycle was added before HOLD.
+     - row phase_shift (benches/phase.sp, 30 ns with START 3 ns before a rising CLK edge and 0.5 ns after one) at every corner. chain fires its 30 ns shot at the earliest phase, so the fit rows see both.
    * - DR-24
      - With no STOP, or a STOP later than about 40 ns, HELD ends near VDD and the SAR's first trial pulls the DAC's top plate to -0.175 V at ss_1p14V_0C and -0.265 V at ff_1p26V_70C, which overstresses the comparator's input devices and forward-biases the top switch's drain junction.
      - serious
-     - A continuous-time comparator on the ramp against VREFP (circuits/ramp_bound.spice) closes the gating window through a NOR3 without setting STOPPED, so NORET keeps its meaning and HELD ends between about 0.9 and 0.97 V, above full scale.
-     - shot10 prints top_min_v, held_max_v and held_headroom_v for its shot without STOP. The 30 ns code on the extracted core moved by 4 LSB at ss_1p14V_0C, which is open (the note "Code shift with the ramp bound strip").
+     - A continuous-time comparator on the ramp against VREFP (circuits/ramp_bound.spice) closes the gating window through a NOR3 without setting STOPPED, so NORET keeps its meaning. Its static trip lies near 0.82 V, and its delay and the integrator's lag put HELD near 1.0 V, above full scale, so CODE reads 1023 (the notes "Ramp bound trip level", "Ramp bound output side" and "Ramp bound output wiring").
+     - rows overrange_top_plate and overrange_held (shot10, no STOP) and late_stop_top_plate and late_stop_held (phase, STOP 60 ns after START) at every corner. The bound's wiring moved the 30 ns code up by 3 to 5 LSB on the extracted core (the note "Code shift with the ramp bound strip").
    * - DR-25
      - INT_RST rose 20 ns before SAMPLE fell, so the integrator's reset slewed the ramp and moved PBIAS while the DAC still sampled, and hold_settle read 0.545 LSB at ss_1p14V_0C.
      - minor
@@ -182,8 +182,8 @@ A third reading took the netlists and waveforms of the drawn core and ran shots 
    * - DR-26
      - The code slope keeps 3.5% inside its lower limit at ss_1p14V_0C, while the core's held_rate keeps 0.8% inside its upper limit at ff_1p26V_70C, so neither can move for the other.
      - minor
-     - No change. Any change to C_int, the sink, S2 or the DAC's top plate is checked against both rows.
-     - rows slope and held_rate (signoff/t2v_core.toml), which keep 3.1% at ss_1p14V_0C and 0.8% at ff_1p26V_70C in the CI run at commit 1e3a3a0.
+     - No change for its own sake. The wider S2, its dummy, Rzero and the bound each moved both rows and were checked against both.
+     - rows slope and held_rate (signoff/t2v_core.toml). The margins of the final CI run are given in the README.
    * - DR-27
      - ota_op read 57.4 dB at ff_1p14V_70C and 57.7 dB at ss_1p14V_70C against 60, because the output PMOS keeps about 0.24 V at a 0.9 V output.
      - minor
@@ -236,7 +236,7 @@ Open findings
 
 These were seen in the runs of the drawn core and are not resolved yet.
 
-- The fast corner's transfer curve bows by up to 2.5 LSB between the chain's points (``make sweep``, "Linearity between the chain's intervals"). About half of it is the track loop of DR-22, and the rest lies in the sample-and-hold's transfer above 26 ns, likely the hold amplifier's gain at high output levels. The chain's fit rows are met.
-- At the low-supply hot crossing corners ss_1p14V_70C and ff_1p14V_70C the OTA's gain reads 57.7 and 57.4 dB (DR-27), and reset_level reads 1.37 and 1.31 LSB, because the integrator's later reset (DR-25) leaves it less time to recover from a shot without STOP ("Crossing corners").
+- At the low-supply hot crossing corners ss_1p14V_70C and ff_1p14V_70C the OTA's gain reads 57.7 and 57.4 dB (DR-27). Sizings of the output stage that mend it slow PBIAS at power-up and fail held_rate ("Crossing corners" and the notes on the output source).
 - The OTA's gain has little margin at the specification's corners: 60.6 dB at ff_1p26V_70C, and 60.4 to 60.9 dB over ten mismatch samples there.
-- The track loop of the sample-and-hold has no bench of its own (DR-22).
+- The 30 ns code on the extracted core rose by 3 to 5 LSB with the ramp bound. The likely path is the coupling of the ramp and of the bound's nodes into NBIAS, which the extraction gives as 0.8 fF and more and which the layout before the bound did not have. The fit rows are met with it, and no layout fix was tried.
+- The sweep between the chain's points ("Linearity between the chain's intervals") was made on the circuits before the wider S2, Rzero and the bound, and was not run again.
