@@ -14,5 +14,5 @@ The layout before the bound had no coupling of NBIAS to the ramp above 0.14 fF.
 NBIAS sits on about 0.7 pF behind its 40 um resistor, so 0.83 fF and a 0.4 V ramp move it by about 0.5 mV by the end of a 30 ns interval.
 With the sink's gm/ID near 12 that is a current about 0.3% high on average over the ramp, or 2 to 3 LSB at 30 ns, which grows with the square of the interval as the shift does.
 
-With the wider S2, its dummy and the longer Rzero the chain read 748, 827 and 921 for 30 ns at ss, tt and ff on the extracted core, and 751, 832 and 926 once the bound was added (``signoff sim signoff/brevflight.toml chain``, commits 0da3e45 and 2dbf67c).
+With the wider S2, its dummy and the longer Rzero the chain read 748, 827 and 921 for 30 ns at ss, tt and ff on the extracted core, and 751, 832 and 926 once the bound was added (``signoff sim signoff/brevflight.toml chain``, commit 0da3e45 for the first three, 2ce5678 for tt and ff and 2dbf67c for ss after it).
 The fit rows are met with the shift, and no rerouting of NBIAS was tried.
