@@ -20,4 +20,5 @@ Fix
 
 Both benches fire the early START 3 ns before the edge.
 The phase bench prints how long before the edge STARTED rises (0.85 ns at ss, 1.48 ns at tt and 1.89 ns at ff) and fails its figures unless the early HOLD comes within 90 ns of START and the late one after it.
-The earliest HOLD that the logic can give is about 2 ns sooner at ss than the bench's, which the held difference between the two phases (under 0.7 LSB for a 16.5 ns move of HOLD) covers by a wide margin.
+The earliest HOLD that the logic can give is about 2 ns sooner at ss than the bench's, and that placement was not run.
+The held values of the two phases differ by under 0.7 LSB for a 16.5 ns move of HOLD, so we expect the 2 ns to matter far less than 1 LSB.
