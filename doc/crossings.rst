@@ -51,5 +51,32 @@ Reading
   The same deck at ss_1p14V_70C with the logic of commit af6a05c (INT_RST and CLR one cycle after HOLD), rerun with ngspice directly with the truncation factor at 3 to 6, read 0.31 LSB, so the miss comes with the later reset: after a shot without STOP the integrator now integrates 40 ns longer into its rail, and its reset has 40 ns less before the next START, which the benches give 400 ns after the last.
   That reset order is what keeps hold_settle inside its row (the note "Integrator reset inside the DAC's sampling"). A bound on the ramp of a shot without STOP, which DR-24 of the design review asks for, is the repair in view. It is not mended yet.
 
+After the track loop and the ramp bound
+---------------------------------------
+
+The wider S2 with its dummy, the longer Rzero and the ramp bound came after the table above.
+We ran the benches that they touch again at the crossing corners where the table had its misses or least margin.
+stab_track, stab_hold and ota_op ran on commit 0da3e45 (``signoff sim signoff/extended/crossings.toml stab_track stab_hold ota_op``, schematics, whose circuits did not change after it), and shot10 and phase on commit 2dbf67c (extracted core).
+
+==========  ===========================  ============  ============  ===========
+bench       figure                       ss_1p14V_70C  ff_1p14V_70C  ff_1p26V_0C
+==========  ===========================  ============  ============  ===========
+stab_track  phase_margin_deg             74.40         65.81         70.09
+stab_hold   phase_margin_deg             83.22         74.57         78.10
+ota_op      dc_gain_db                   57.72         57.40         63.47
+shot10      ramp_start_spread_lsb        0.0148        0.0082        not run
+shot10      hold_settle_lsb              0.3756        0.0226        not run
+shot10      top_min_v                    -0.0126       -0.0074       not run
+shot10      held_headroom_v              0.1495        0.1461        not run
+phase       phase_shift_lsb              0             0             not run
+phase       phase_held_shift_lsb         0.258         0.642         not run
+phase       late_stop_top_min_v          -0.0125       -0.0073       not run
+phase       late_stop_held_headroom_v    0.1496        0.1463        not run
+==========  ===========================  ============  ============  ===========
+
+- reset_level is met again at both low-supply hot corners, 0.015 and 0.008 LSB. The ramp bound stops the shot without STOP near 1 V instead of the rail, so the integrator's reset recovers well before the next START.
+- ota_gain still misses at both low-supply hot corners (DR-27). Sizings of the output stage that mend it slow PBIAS at power-up and fail held_rate on the drawn core (the notes "Output source at the top of the ramp at low supply" and "PBIAS start-up with a long output source").
+- The other two crossing corners and the rest of the table were not run again.
+
 No block stopped working at a crossing corner.
-The four misses above are listed here and in the design review's open findings. They are not rows of the sign-off run, whose corners are the specification's three.
+The misses above are listed here and in the design review's open findings. They are not rows of the sign-off run, whose corners are the specification's three.
