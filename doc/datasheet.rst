@@ -62,17 +62,17 @@ Sequence
 --------
 
 The START flip-flop of the gating opens the integrator's reset at once, and the window opens after an equal delay on the START and STOP paths.
-The logic synchronises STARTED and raises HOLD 80 to 100 ns after START.
+The logic synchronises STARTED and raises HOLD 80 to 100 ns after START, depending on where START falls in the CLK cycle.
+The sample-and-hold's track loop settles long before the earliest HOLD, so a code does not depend on that phase (the phase bench in the CI run at commit 2dbf67c: 30 ns with HOLD 83 and 100 ns after START read the same code at ss_1p14V_0C and ff_1p26V_70C and 1 LSB apart at tt_1p20V_27C, extracted core).
 The DAC samples the held voltage for two cycles, and ten decisions follow, MSB first.
 One cycle after the DAC's sampling ends, HOLD falls and CLR and INT_RST rise, so the integrator's reset never disturbs the held voltage while the DAC samples it.
 DONE rises about 330 ns after START and CLR falls one cycle later, so shots can follow every 400 ns.
-A shot without a STOP is ended by the ramp bound, a comparator that closes the window once the integrator output passes about 0.82 V, so HELD stays near 0.95 V and the code reads 1023 with NORET high.
-At 1.14 V and 70 C a shot 400 ns after a shot without STOP starts its ramp about 0.7 mV low, 1.3 to 1.4 LSB (the crossing record), so a spacing of 400 ns holds the reset level to 1 LSB only at the specification's three corners.
+A shot without a STOP, or with a STOP beyond full scale, is ended by the ramp bound, a comparator that closes the window once the integrator output passes about 0.82 V. HELD then peaks at 1.00 V or less, at least 0.14 V below VDD, the DAC's top plate stays above -0.015 V, and the code reads 1023, with NORET high only when no STOP came (shot10 and phase in the CI run at commit 2dbf67c, extracted core).
 
 Results
 -------
 
-From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone at commit 1e3a3a0). The corner is where the row has the least margin, and the netlist column says whether the bench simulated the extracted t2v_core or schematics only. A row with no figure was not built yet.
+From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone at commit 2dbf67c). The corner is where the row has the least margin, and the netlist column says whether the bench simulated the extracted t2v_core or schematics only. A row with no figure was not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +85,13 @@ From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone at commit 
      - signoff's verdict
    * - function_tt
      - at least 200, at most 500 code
-     - 285
+     - 282
      - tt_1p20V_27C
      - extracted core
      - met on the schematic
    * - function
      - at least 200, at most 500 code
-     - 258
+     - 255
      - ss_1p14V_0C
      - extracted core
      - met on the schematic
@@ -103,43 +103,43 @@ From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone at commit 
      - met on the schematic
    * - fit_error_tt
      - at most 3 LSB
-     - 0.222
+     - 0.824
      - tt_1p20V_27C
      - extracted core
      - met on the schematic
    * - fit_error
      - at most 6 LSB
-     - 2.115
-     - ff_1p26V_70C
+     - 0.824
+     - tt_1p20V_27C
      - extracted core
      - met on the schematic
    * - slope
      - at least 23.8, at most 32.2 codes/ns
-     - 24.5354
+     - 24.779
      - ss_1p14V_0C
      - extracted core
      - met on the schematic
    * - code_min
      - at least 16 code
-     - 59
+     - 57
      - ss_1p14V_0C
      - extracted core
      - met on the schematic
    * - code_max
      - at most 1007 code
-     - 920
+     - 926
      - ff_1p26V_70C
      - extracted core
      - met on the schematic
    * - code_min_mismatch
      - at least 16 code
-     - 38.2686
+     - 38.5355
      - ss_1p14V_0C, 3sigma of 10 samples
      - extracted core
      - met on the schematic
    * - code_max_mismatch
      - at most 1007 code
-     - 942.749
+     - 972.539
      - ff_1p26V_70C, 3sigma of 10 samples
      - extracted core
      - met on the schematic
@@ -151,79 +151,79 @@ From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone at commit 
      - met on the schematic
    * - droop
      - at most 0.7 mV
-     - 0.3667
+     - 0.3033
      - ff_1p26V_70C
      - extracted core
      - met on the schematic
    * - ext_stop
      - at most 6 LSB
-     - 2
+     - 1
      - tt_1p20V_27C
      - extracted core
      - met on the schematic
    * - power
      - at most 1 mW
-     - 0.477844
+     - 0.485914
      - tt_1p20V_27C
      - extracted core
      - met on the schematic
    * - stability_integrator
      - at least 60 deg
-     - 82.7558
+     - 98.2682
      - ff_1p26V_70C
      - schematic
      - met on the schematic
    * - stability_hold
      - at least 60 deg
-     - 62.0744
+     - 74.443
      - ff_1p26V_70C
      - schematic
      - met on the schematic
    * - model_agreement
      - at most 2 LSB
      - none
-     -  
-     -  
+     -
+     -
      - not measured
    * - model_inl
      - at most 1.5 (stretch) LSB
      - none
-     -  
-     -  
+     -
+     -
      - not measured (stretch)
    * - time_noise
      - at most 40 (stretch) ps
-     - 38.3514
+     - 38.9071
      - tt_1p20V_27C
      - schematic
      - met on the schematic (stretch)
    * - logic_bench
      - at most 0 count
      - none
-     -  
-     -  
+     -
+     -
      - not measured
    * - flow_setup_slack
      - at least 0 ns
      - none
-     -  
-     -  
+     -
+     -
      - not measured
    * - flow_hold_slack
      - at least 0 ns
      - none
-     -  
-     -  
+     -
+     -
      - not measured
    * - flow_violations
      - at most 0 count
      - none
-     -  
-     -  
+     -
+     -
      - not measured
    * - ripple_pin_step
      - at least 19 mV
-     - 32.207
+     - 32.204
      - ff_1p26V_70C
      - extracted core
      - met on the schematic
@@ -239,23 +239,59 @@ From ``bash .ci/run`` (build/signoff/brevflight/spec in a fresh clone at commit 
      - tt_1p20V_27C
      - extracted core
      - met on the schematic
+   * - phase_shift
+     - at most 1 LSB
+     - 1
+     - tt_1p20V_27C
+     - extracted core
+     - met on the schematic
+   * - overrange_top_plate
+     - at least -0.1 V
+     - -0.0144868
+     - ss_1p14V_0C
+     - extracted core
+     - met on the schematic
+   * - overrange_held
+     - at least 0.1 V
+     - 0.14218
+     - ss_1p14V_0C
+     - extracted core
+     - met on the schematic
+   * - late_stop_top_plate
+     - at least -0.1 V
+     - -0.0143986
+     - ss_1p14V_0C
+     - extracted core
+     - met on the schematic
+   * - late_stop_held
+     - at least 0.1 V
+     - 0.141914
+     - ss_1p14V_0C
+     - extracted core
+     - met on the schematic
    * - hold_settle
      - at most 0.5 LSB
-     - 0.3344
-     - ff_1p26V_70C
+     - 0.2702
+     - ss_1p14V_0C
      - extracted core
      - met on the schematic
    * - reset_level
      - at most 1 LSB
-     - 0.8538
+     - 0.0096
      - ff_1p26V_70C
      - extracted core
      - met on the schematic
    * - sum_headroom
      - at least 0.28 V
-     - 0.289774
+     - 0.292709
      - ff_1p26V_70C
      - extracted core
+     - met on the schematic
+   * - stability_track
+     - at least 60 deg
+     - 66.2616
+     - ff_1p26V_70C
+     - schematic
      - met on the schematic
    * - ota_gain
      - at least 60 dB

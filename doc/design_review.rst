@@ -113,7 +113,7 @@ The findings below come from that reading and from the netlists and waveforms of
      - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
      - serious
      - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff), each deck ends 20 ns after its last DONE, and the sign-off run runs at most four simulations at once. The sign-off run should stay under 150 core-minutes.
-     - the CI log and the README's record: the clean-clone CI run at commit 1e3a3a0 took 94.9 core-minutes in all (93.8 in the sign-off run's simulations), with at most 4 simulations at a time, after the whole-chip benches set ngspice's truncation factor to 5 (the note "Time step of the whole-chip benches"). The run at commit 3785579 had taken 158.0.
+     - the CI log and the README's record: the clean-clone CI run at commit 2dbf67c took 104.9 core-minutes in all (103.7 in the sign-off run's simulations), with at most 4 simulations at a time. The whole-chip benches set ngspice's truncation factor to 5 (the note "Time step of the whole-chip benches"). The run at commit 3785579 had taken 158.0, and the one at 1e3a3a0 94.9 before the phase bench and the track loop's bench.
    * - DR-16
      - A power bench that reads the flow's netlist finds no file in a fresh clone, because benches share no results.
      - serious
@@ -163,17 +163,17 @@ A third reading took the netlists and waveforms of the drawn core and ran shots 
      - In track mode the hold amplifier is a follower through S2 (0.5 um, 2.5 to 3.75 kohm) onto about 1 pF at TOP, a pole near the loop's crossing. The loop showed 37 to 43 degrees of phase margin at the fast corners, and TOP rang by 26 mV after a 30 ns ramp.
      - serious
      - S2 is 4 um wide with a half-width charge dummy on TOP, so its pole lies above 300 MHz and its larger charge does not reach the held step. S2 alone left the track loop at 54.5 degrees at ff_1p26V_70C, so the Miller zero resistor of the OTA went from 2.1 to 4.2 kohm (the notes "Wider S2 and the core's held rate" and "Track loop phase margin").
-     - row stability_track (benches/stab_track.sp, the loop in track with the integrator driving it and the DAC sampling HELD) at every corner, and held_rate of the drawn core.
+     - row stability_track (benches/stab_track.sp, the loop in track with the integrator driving it and the DAC sampling HELD) at every corner, 66.3 degrees at worst (ff_1p26V_70C) in the CI run at commit 2dbf67c, and held_rate of the drawn core, 12.00 to 15.99 mV/ns in the same run.
    * - DR-23
      - HOLD comes 80.6 to 100.6 ns after START, depending on START's phase against CLK, and the 30 ns code moved by up to 14 LSB over four phases at ss_1p14V_0C, because TOP had not recovered from the ramp at the earliest HOLD.
      - serious
      - The faster track loop of DR-22 settles by the earliest HOLD, so no CLK cycle was added before HOLD.
-     - row phase_shift (benches/phase.sp, 30 ns with START 3 ns before a rising CLK edge and 0.5 ns after one) at every corner. chain fires its 30 ns shot at the earliest phase, so the fit rows see both.
+     - row phase_shift (benches/phase.sp, 30 ns with START 3 ns before a rising CLK edge and 0.5 ns after one) at every corner, 0 to 1 LSB in the CI run at commit 2dbf67c. chain fires its 30 ns shot at the earliest phase, so the fit rows see both (the note "Early START against the CLK edge").
    * - DR-24
      - With no STOP, or a STOP later than about 40 ns, HELD ends near VDD and the SAR's first trial pulls the DAC's top plate to -0.175 V at ss_1p14V_0C and -0.265 V at ff_1p26V_70C, which overstresses the comparator's input devices and forward-biases the top switch's drain junction.
      - serious
      - A continuous-time comparator on the ramp against VREFP (circuits/ramp_bound.spice) closes the gating window through a NOR3 without setting STOPPED, so NORET keeps its meaning. Its static trip lies near 0.82 V, and its delay and the integrator's lag put HELD near 1.0 V, above full scale, so CODE reads 1023 (the notes "Ramp bound trip level", "Ramp bound output side" and "Ramp bound output wiring").
-     - rows overrange_top_plate and overrange_held (shot10, no STOP) and late_stop_top_plate and late_stop_held (phase, STOP 60 ns after START) at every corner. The bound's wiring moved the 30 ns code up by 3 to 5 LSB on the extracted core (the note "Code shift with the ramp bound strip").
+     - rows overrange_top_plate and overrange_held (shot10, no STOP) and late_stop_top_plate and late_stop_held (phase, STOP 60 ns after START) at every corner. In the CI run at commit 2dbf67c the top plate stayed above -0.015 V and HELD at least 0.14 V below VDD, both at ss_1p14V_0C. The bound's wiring moved the 30 ns code up by 3 to 5 LSB on the extracted core (the note "Code shift with the ramp bound strip").
    * - DR-25
      - INT_RST rose 20 ns before SAMPLE fell, so the integrator's reset slewed the ramp and moved PBIAS while the DAC still sampled, and hold_settle read 0.545 LSB at ss_1p14V_0C.
      - minor

@@ -17,83 +17,95 @@ It is transistor-level IP on IHP SG13G2 with 1.2 V sg13_lv devices, for a supply
                                                                                              CODE[9:0], DONE, NORET, OVERRUN
 ```
 
-Bias, gating, the integrator and the sample-and-hold are drawn as one cell, t2v_core (21,777 um2 by signoff's area figure, doc/t2v_core.png), with both OTA input pairs and the sink mirror in common-centroid rows and SUM and the hold amplifier's TOP shielded by VSS.
+Bias, gating, the integrator, the sample-and-hold and the ramp bound are drawn as one cell, t2v_core (22,387 um2 by signoff's area figure, doc/t2v_core.png), with both OTA input pairs and the sink mirror in common-centroid rows and SUM and the hold amplifier's TOP shielded by VSS.
 Every bench of the whole converter simulates the cell's extracted netlist (capacitance only), and signoff/t2v_core.toml signs the cell off on its own with DRC, LVS and a short bench of the core.
 
 ## Results
 
-From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone at commit 1e3a3a0, with an empty HOME).
+From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone at commit 2dbf67c, with an empty HOME).
 The corner is where the row has the least margin. A row with no figure was not built yet.
 The netlist column says whether the bench simulates the extracted t2v_core (every other block from its schematic) or schematics only.
 
 | row | limit | worst | corner | netlist | signoff's verdict |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | at least 200, at most 500 code | 285 | tt_1p20V_27C | extracted core | met on the schematic |
-| function | at least 200, at most 500 code | 258 | ss_1p14V_0C | extracted core | met on the schematic |
+| function_tt | at least 200, at most 500 code | 282 | tt_1p20V_27C | extracted core | met on the schematic |
+| function | at least 200, at most 500 code | 255 | ss_1p14V_0C | extracted core | met on the schematic |
 | monotonic | at least 1  | 1 | tt_1p20V_27C | extracted core | met on the schematic |
-| fit_error_tt | at most 3 LSB | 0.222 | tt_1p20V_27C | extracted core | met on the schematic |
-| fit_error | at most 6 LSB | 2.115 | ff_1p26V_70C | extracted core | met on the schematic |
-| slope | at least 23.8, at most 32.2 codes/ns | 24.5354 | ss_1p14V_0C | extracted core | met on the schematic |
-| code_min | at least 16 code | 59 | ss_1p14V_0C | extracted core | met on the schematic |
-| code_max | at most 1007 code | 920 | ff_1p26V_70C | extracted core | met on the schematic |
-| code_min_mismatch | at least 16 code | 38.2686 | ss_1p14V_0C, 3sigma of 10 samples | extracted core | met on the schematic |
-| code_max_mismatch | at most 1007 code | 942.749 | ff_1p26V_70C, 3sigma of 10 samples | extracted core | met on the schematic |
+| fit_error_tt | at most 3 LSB | 0.824 | tt_1p20V_27C | extracted core | met on the schematic |
+| fit_error | at most 6 LSB | 0.824 | tt_1p20V_27C | extracted core | met on the schematic |
+| slope | at least 23.8, at most 32.2 codes/ns | 24.779 | ss_1p14V_0C | extracted core | met on the schematic |
+| code_min | at least 16 code | 57 | ss_1p14V_0C | extracted core | met on the schematic |
+| code_max | at most 1007 code | 926 | ff_1p26V_70C | extracted core | met on the schematic |
+| code_min_mismatch | at least 16 code | 38.5355 | ss_1p14V_0C, 3sigma of 10 samples | extracted core | met on the schematic |
+| code_max_mismatch | at most 1007 code | 972.539 | ff_1p26V_70C, 3sigma of 10 samples | extracted core | met on the schematic |
 | ripple_shift | at most 4 LSB | 3 | ss_1p14V_0C | extracted core | met on the schematic |
-| droop | at most 0.7 mV | 0.3667 | ff_1p26V_70C | extracted core | met on the schematic |
-| ext_stop | at most 6 LSB | 2 | tt_1p20V_27C | extracted core | met on the schematic |
-| power | at most 1 mW | 0.477844 | tt_1p20V_27C | extracted core | met on the schematic |
-| stability_integrator | at least 60 deg | 82.7558 | ff_1p26V_70C | schematic | met on the schematic |
-| stability_hold | at least 60 deg | 62.0744 | ff_1p26V_70C | schematic | met on the schematic |
+| droop | at most 0.7 mV | 0.3033 | ff_1p26V_70C | extracted core | met on the schematic |
+| ext_stop | at most 6 LSB | 1 | tt_1p20V_27C | extracted core | met on the schematic |
+| power | at most 1 mW | 0.485914 | tt_1p20V_27C | extracted core | met on the schematic |
+| stability_integrator | at least 60 deg | 98.2682 | ff_1p26V_70C | schematic | met on the schematic |
+| stability_hold | at least 60 deg | 74.443 | ff_1p26V_70C | schematic | met on the schematic |
 | model_agreement | at most 2 LSB | none | |  | not measured |
 | model_inl | at most 1.5 (stretch) LSB | none | |  | not measured (stretch) |
-| time_noise | at most 40 (stretch) ps | 38.3514 | tt_1p20V_27C | schematic | met on the schematic (stretch) |
+| time_noise | at most 40 (stretch) ps | 38.9071 | tt_1p20V_27C | schematic | met on the schematic (stretch) |
 | logic_bench | at most 0 count | none | |  | not measured |
 | flow_setup_slack | at least 0 ns | none | |  | not measured |
 | flow_hold_slack | at least 0 ns | none | |  | not measured |
 | flow_violations | at most 0 count | none | |  | not measured |
-| ripple_pin_step | at least 19 mV | 32.207 | ff_1p26V_70C | extracted core | met on the schematic |
+| ripple_pin_step | at least 19 mV | 32.204 | ff_1p26V_70C | extracted core | met on the schematic |
 | ripple_placement | at most 0.5 ns | 0.064 | ss_1p14V_0C | extracted core | met on the schematic |
 | history | at most 1 LSB | 0 | tt_1p20V_27C | extracted core | met on the schematic |
-| hold_settle | at most 0.5 LSB | 0.3344 | ff_1p26V_70C | extracted core | met on the schematic |
-| reset_level | at most 1 LSB | 0.8538 | ff_1p26V_70C | extracted core | met on the schematic |
-| sum_headroom | at least 0.28 V | 0.289774 | ff_1p26V_70C | extracted core | met on the schematic |
+| phase_shift | at most 1 LSB | 1 | tt_1p20V_27C | extracted core | met on the schematic |
+| overrange_top_plate | at least -0.1 V | -0.0144868 | ss_1p14V_0C | extracted core | met on the schematic |
+| overrange_held | at least 0.1 V | 0.14218 | ss_1p14V_0C | extracted core | met on the schematic |
+| late_stop_top_plate | at least -0.1 V | -0.0143986 | ss_1p14V_0C | extracted core | met on the schematic |
+| late_stop_held | at least 0.1 V | 0.141914 | ss_1p14V_0C | extracted core | met on the schematic |
+| hold_settle | at most 0.5 LSB | 0.2702 | ss_1p14V_0C | extracted core | met on the schematic |
+| reset_level | at most 1 LSB | 0.0096 | ff_1p26V_70C | extracted core | met on the schematic |
+| sum_headroom | at least 0.28 V | 0.292709 | ff_1p26V_70C | extracted core | met on the schematic |
+| stability_track | at least 60 deg | 66.2616 | ff_1p26V_70C | schematic | met on the schematic |
 | ota_gain | at least 60 dB | 60.5632 | ff_1p26V_70C | schematic | met on the schematic |
 | ota_saturation | at least 50 mV | 65.1657 | ss_1p14V_0C | schematic | met on the schematic |
 | dac_dnl_mismatch | at most 1 LSB | 0.347454 | tt_1p20V_27C, 3sigma of 10 samples | schematic | met on the schematic |
 
-The same CI run signed off the drawn core alone (`signoff run signoff/t2v_core.toml`, SIGNOFF PASS): zero DRC errors, an LVS match, held_rate from 12.57 to 15.98 mV/ns at the three corners (11.9 to 16.1), and the planted fault ota_pair_gate_swapped caught.
+The same CI run signed off the drawn core alone (`signoff run signoff/t2v_core.toml`, SIGNOFF PASS): zero DRC errors, an LVS match, held_rate from 12.00 to 15.99 mV/ns at the three corners (11.9 to 16.1), and the planted fault ota_pair_gate_swapped caught.
 The planted circuit fault comparator_inputs_swapped was caught by function_tt.
 Not built yet, and listed in signoff/pending: the real-number model, the logic's command bench in the sign-off run and the OpenROAD flow of the logic, with the two planted faults that come with them.
 Every other row is met at every corner.
 signoff prints "met on the schematic" for every row, because the blocks around the core are schematics; the netlist column gives what each bench simulated.
 
 The slope and the core's held rate pull against each other (DR-26 in the design review).
-In this run the code slope keeps 3.1% inside its lower limit at ss_1p14V_0C (24.54 codes/ns against 23.8), and the core's held rate keeps 0.8% inside its upper limit at ff_1p26V_70C (15.98 mV/ns against 16.1).
+In this run the code slope keeps 4.1% inside its lower limit at ss_1p14V_0C (24.78 codes/ns against 23.8).
+The core's held rate keeps 0.7% inside its upper limit at ff_1p26V_70C (15.99 mV/ns against 16.1) and 0.9% inside its lower limit at ss_1p14V_0C (12.00 against 11.9).
 
-Every measured bench fires START 10 ns before a rising CLK edge, so the codes above hold for that phase only.
-At other phases the 30 ns code moved by up to 14 LSB at ss_1p14V_0C (four 30 ns shots of the third design review, commit af6a05c), because the sample-and-hold's track loop has not settled at the earliest HOLD (DR-22 and DR-23 in the design review). No bench covers the other phases yet.
+A code does not depend on where START falls against CLK.
+The phase bench converts 30 ns with START 3 ns before a rising CLK edge, so that HOLD comes 83 ns after START, and with START 0.5 ns after one, so that HOLD comes 100 ns after START.
+In this run the two codes differ by 0 LSB at ss_1p14V_0C and ff_1p26V_70C and by 1 LSB at tt_1p20V_27C (row phase_shift), and the held voltages by at most 0.67 LSB.
+chain fires its 30 ns shot at the same early phase and its other shots 10 ns before an edge.
 
-CI's time: `bash .ci/run` took 1574 s (26.2 minutes) of wall time and 94.9 core-minutes (5674 s user and 22 s system time) on a fresh clone with an empty HOME, on this 8-core machine with at most 4 simulations at a time (`JOBS` in the Makefile).
-The sign-off run's spec check took 1379 s and its planted fault 165 s.
+A shot without STOP, or with a STOP beyond full scale, is ended by the ramp bound, so HELD stays at least 0.14 V below VDD and the DAC's top plate no lower than -0.015 V while it converts (rows overrange_held, overrange_top_plate, late_stop_held and late_stop_top_plate). It reads 1023, and NORET rises only when no STOP came.
+
+CI's time: `bash .ci/run` took 1757 s (29.3 minutes) of wall time and 104.9 core-minutes (6271 s user and 23 s system time) on a fresh clone with an empty HOME, on this 8-core machine with at most 4 simulations at a time (`JOBS` in the Makefile).
+The sign-off run's spec check took 1548 s and its planted fault 177 s.
 The runs that cost most, summed from the run folders' time stamps (one thread a run):
 
 | bench | runs | minutes |
 | --- | --- | --- |
-| ripple | 3 | 28.3 |
-| chain | 3 | 12.1 |
+| ripple | 3 | 28.5 |
+| chain | 3 | 12.9 |
+| history | 3 | 10.1 |
 | ends_long | 10 | 10.0 |
-| history | 3 | 9.9 |
-| power | 1 | 9.2 |
-| ends_short | 10 | 9.1 |
-| shot10 | 3 | 7.3 |
-| shot10 (planted fault) | 1 | 2.7 |
-| all others | 23 | 5.3 |
-| sum | 57 | 93.8 |
+| ends_short | 10 | 9.6 |
+| power | 1 | 8.7 |
+| shot10 | 3 | 7.9 |
+| phase | 3 | 7.5 |
+| shot10 (planted fault) | 1 | 2.9 |
+| all others | 26 | 5.6 |
+| sum | 63 | 103.7 |
 
 This is inside the budget of 150 core-minutes for the sign-off run.
+The CI run before (commit 1e3a3a0) took 94.9 core-minutes. The phase bench, the track loop's stability bench and the slightly larger core added 10.0.
 The whole-chip benches run with ngspice's truncation factor at 5 instead of the 1 that ngspice sets for decks with XSPICE devices (the note on the time step of the whole-chip benches), which took about a third off each of them.
-The CI run before (commit 3785579) took 158.0 core-minutes.
-A figure on a 2-core machine was not measured. At the 94.9 core-minutes above, two cores need about 48 minutes of simulation.
+A figure on a 2-core machine was not measured. At the 104.9 core-minutes above, two cores need about 53 minutes of simulation.
 
 ## Running it
 
