@@ -239,4 +239,3 @@ These were seen in the runs of the drawn core and are not resolved yet.
 - At the low-supply hot crossing corners ss_1p14V_70C and ff_1p14V_70C the OTA's gain reads 57.7 and 57.4 dB (DR-27). Sizings of the output stage that mend it slow PBIAS at power-up and fail held_rate ("Crossing corners" and the notes on the output source).
 - The OTA's gain has little margin at the specification's corners: 60.6 dB at ff_1p26V_70C, and 60.4 to 60.9 dB over ten mismatch samples there.
 - The 30 ns code on the extracted core rose by 3 to 5 LSB with the ramp bound. The likely path is the coupling of the ramp and of the bound's nodes into NBIAS, which the extraction gives as 0.8 fF and more and which the layout before the bound did not have. The fit rows are met with it, and no layout fix was tried.
-- The sweep between the chain's points ("Linearity between the chain's intervals") was made on the circuits before the wider S2, Rzero and the bound, and was not run again.

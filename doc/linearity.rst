@@ -9,6 +9,54 @@ Every deck gives its first START at 300 ns, 10 ns before a rising CLK edge, and 
 Results
 -------
 
+The figures come from ``python3 scripts/sweep.py --jobs 4`` on commit d91759d, whose circuits are those of the CI run at 2dbf67c (S2 at 4 um with its dummy, Rzero at 4.2 kohm and the ramp bound).
+Each cell gives the code and its distance in LSB from the line through all 29 points of its corner.
+
+========  ============================  ============================  ============================
+interval  tt_1p20V_27C code / off line  ss_1p14V_0C code / off line   ff_1p26V_70C code / off line
+========  ============================  ============================  ============================
+2 ns      63 / +0.44                    57 / +0.45                    69 / +0.12
+3 ns      90 / -0.01                    82 / +0.66                    100 / +0.53
+4 ns      118 / +0.54                   106 / -0.13                   130 / -0.07
+5 ns      145 / +0.09                   131 / +0.08                   161 / +0.34
+6 ns      172 / -0.36                   156 / +0.29                   191 / -0.26
+7 ns      200 / +0.19                   181 / +0.50                   222 / +0.15
+8 ns      227 / -0.26                   205 / -0.30                   252 / -0.45
+9 ns      255 / +0.29                   230 / -0.09                   283 / -0.04
+10 ns     282 / -0.16                   255 / +0.12                   314 / +0.36
+11 ns     310 / +0.39                   280 / +0.33                   344 / -0.23
+12 ns     337 / -0.06                   304 / -0.46                   375 / +0.17
+13 ns     364 / -0.51                   329 / -0.25                   405 / -0.42
+14 ns     392 / +0.04                   354 / -0.04                   436 / -0.02
+15 ns     419 / -0.41                   379 / +0.17                   466 / -0.61
+16 ns     447 / +0.14                   403 / -0.62                   497 / -0.21
+17 ns     474 / -0.31                   428 / -0.41                   528 / +0.20
+18 ns     502 / +0.24                   453 / -0.20                   559 / +0.60
+19 ns     529 / -0.21                   477 / -0.99                   589 / +0.01
+20 ns     556 / -0.66                   502 / -0.78                   619 / -0.59
+21 ns     584 / -0.11                   527 / -0.57                   650 / -0.18
+22 ns     611 / -0.56                   552 / -0.36                   681 / +0.22
+23 ns     639 / -0.01                   577 / -0.16                   711 / -0.37
+24 ns     666 / -0.46                   602 / +0.05                   742 / +0.03
+25 ns     694 / +0.09                   627 / +0.26                   772 / -0.56
+26 ns     722 / +0.64                   652 / +0.47                   804 / +0.84
+27 ns     749 / +0.19                   677 / +0.68                   834 / +0.25
+28 ns     776 / -0.27                   702 / +0.89                   864 / -0.35
+29 ns     804 / +0.28                   726 / +0.10                   895 / +0.06
+30 ns     832 / +0.83                   751 / +0.31                   926 / +0.46
+========  ============================  ============================  ============================
+
+- tt_1p20V_27C: 0.83 LSB from the line through all 29 points, 0.82 LSB from the line through the chain's five.
+- ss_1p14V_0C: 0.99 LSB from the line through all 29 points, 1.03 LSB from the line through the chain's five.
+- ff_1p26V_70C: 0.84 LSB from the line through all 29 points, 0.75 LSB from the line through the chain's five.
+
+No interval lies more than 1.5 LSB off its line at any corner, and the bow of the fast corner is gone.
+The wider S2 settled the track loop before HOLD, which was about half of the bow below.
+The rest of it was not traced separately, and the ramp bound's shift of the 30 ns code (the note "Code shift with the ramp bound strip") falls in the same range.
+
+Before the wider S2, Rzero and the ramp bound
+---------------------------------------------
+
 The figures come from ``python3 scripts/sweep.py --jobs 4`` on commit 63e55d3 (INT_RST and CLR after the DAC's sampling, ngspice's truncation factor at 5).
 Each deck took 250 to 490 s of one core.
 Each cell gives the code and its distance in LSB from the line through all 29 points of its corner.
@@ -75,5 +123,5 @@ HELD when SAMPLE falls          -0.86 -0.80 -0.10 +0.83 +1.63 +1.50 +0.11 -2.31
 - **The rest is in the sample-and-hold's transfer at the top of the range.** With TOP settled, HELD less the integrator output still bends by about 1.5 LSB above 26 ns at ff. The hold amplifier's gain falls at high output levels at ff (60.6 dB is its lowest over the ramp and held ranges, the OTA operating-point bench), which is the likely cause. This was not traced further.
 - **First shot of each deck.** The first shots (2, 10, 18 and 26 ns) lie within about 0.7 LSB of the trend of their neighbours.
 
-Neither the wider S2 nor a change to the hold amplifier is in the design yet, so the ff bow is open.
+The wider S2 is now in the design, and the sweep above shows the bow gone.
 The chain's own rows hold at every corner (fit_error and fit_error_tt in the README's table).
