@@ -9,7 +9,7 @@ Every deck gives its first START at 300 ns, 10 ns before a rising CLK edge, and 
 Results
 -------
 
-The figures come from ``python3 scripts/sweep.py --jobs 4`` on commit d91759d, whose circuits are those of the CI run at 2dbf67c (S2 at 4 um with its dummy, Rzero at 4.2 kohm and the ramp bound).
+The figures come from ``python3 scripts/sweep.py --jobs 4`` from a docs-only commit after 2dbf67c, so on the circuits of the CI run at 2dbf67c (S2 at 4 um with its dummy, Rzero at 4.2 kohm and the ramp bound).
 Each cell gives the code and its distance in LSB from the line through all 29 points of its corner.
 
 ========  ============================  ============================  ============================
