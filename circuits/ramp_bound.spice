@@ -6,7 +6,7 @@ XMtail tail NBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u
 * INPUT PAIR
 * The RAMP device is twice as wide as the VREFP one, which puts the static trip near 0.815 V.
 * The comparator's delay adds 40 to 70 mV at the ramp's slope and the integrator's lag after
-* the window closes about 70 mV more, so HELD ends between 0.9 and 0.97 V, above full scale.
+* the window closes about 70 mV more, so HELD peaks near 1 V on the extracted core, above full scale.
 XMramp out RAMP tail VSS sg13_lv_nmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   $ 1 um fingers, offset sigma near 4 mV for the pair
 XMref d VREFP tail VSS sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
