@@ -16,13 +16,13 @@ Vfe fe_src 0 pwl(0 0.3 337n 0.3 337.2n 0.95 341n 0.95 341.2n 0.3 740.5n 0.3 740.
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 1450n
+.tran 1n 1480n
 .save v(vdd) v(done) v(noret) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.hold) v(xdut.held) v(xdut.top) v(xdut.started)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=1445n
+meas tran vdd_end find v(vdd) at=1475n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 
@@ -67,8 +67,9 @@ echo "phase_held_shift_lsb = $&held_difference"
 let tnoret = tdone3 + 5n
 meas tran noret_late find v(noret) at=$&tnoret
 let noret_flag = noret_late gt half
-meas tran top_min min v(xdut.top) from=$&thold3 to=$&tdone3
-meas tran held_max max v(xdut.held) from=$&thold3 to=$&tdone3
+let tafter3 = tdone3 + 40n
+meas tran top_min min v(xdut.top) from=$&thold3 to=$&tafter3
+meas tran held_max max v(xdut.held) from=$&thold3 to=$&tafter3
 let headroom = vdd_end - held_max
 echo "code_late_stop = $&code3"
 echo "noret_late_stop = $&noret_flag"

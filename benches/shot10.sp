@@ -86,9 +86,12 @@ let sampled_move = (held_last_max - held_last_min) / 0.5m
 echo "held_move_sampling_lsb = $&sampled_move"
 
 * TOP PLATE AND HELD DURING THE NO-STOP CONVERSION
+* The window runs on 40 ns past DONE, over FINISH, where SAMPLE rises and the DAC's bottom
+* plates leave their last code for HELD.
 meas tran thold1 when v(xdut.hold)=$&half rise=1
-meas tran top_min_v min v(xdut.top) from=$&thold1 to=$&tdone1
-meas tran held_max_v max v(xdut.held) from=$&thold1 to=$&tdone1
+let tafter1 = tdone1 + 40n
+meas tran top_min_v min v(xdut.top) from=$&thold1 to=$&tafter1
+meas tran held_max_v max v(xdut.held) from=$&thold1 to=$&tafter1
 let held_headroom_v = vdd_end - held_max_v
 echo "top_min_v = $&top_min_v"
 echo "held_max_v = $&held_max_v"
