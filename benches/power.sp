@@ -1,4 +1,4 @@
-power: one 20 ns shot in a 1 us period of a 1 MHz shot rate, with the control logic as kit cells
+power: one 20 ns shot and the idle rest of a 1 us period at a 1 MHz shot rate, with the control logic as kit cells
 .include circuits/brevflight.spice
 
 * SUPPLY, 1 OHM
@@ -23,27 +23,36 @@ Vfe fe_src 0 pwl(0 0.3 220n 0.3 220.2n 0.95 224n 0.95 224.2n 0.3)
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 1200n
+.tran 1n 750n
 .save v(vdd) v(vcm_src) v(vrefp_src) v(vrefn_src) v(iref) i(vsupply) i(vvcm) i(vvrefp) i(vvrefn) v(done)
 
 .control
 run
 
-* AVERAGE OVER ONE PERIOD FROM START
+* ENERGY OF THE SHOT, THEN THE IDLE REST OF THE PERIOD
+* The shot's energy is taken from START to 650 ns, 100 ns after FINISH. The rest of the 1 us
+* period counts at the idle power of the next 100 ns, five whole CLK periods, because idle
+* repeats every CLK period and each simulated ns of the kit-cell logic is costly.
 let p_supply = -v(vdd) * i(vsupply)
 let p_refs = -v(vcm_src) * i(vvcm) - v(vrefp_src) * i(vvrefp) - v(vrefn_src) * i(vvrefn)
 let p_bias = v(iref) * 10u
-meas tran supply_w avg p_supply from=200n to=1200n
-meas tran refs_w avg p_refs from=200n to=1200n
-meas tran bias_w avg p_bias from=200n to=1200n
-let total = (supply_w + refs_w + bias_w) * 1000
-let supply = supply_w * 1000
+let p_total = p_supply + p_refs + p_bias
+let half = v(vdd)[length(v(vdd)) - 1]/2
+let tdone = -1
+meas tran tdone when v(done)=$&half rise=1
+if (tdone < 200n) | (tdone > 600n)
+  echo "power: no DONE between START and 600 ns"
+  quit 1
+end
+meas tran shot_w avg p_total from=200n to=650n
+meas tran idle_w avg p_total from=650n to=750n
+meas tran idle_supply_w avg p_supply from=650n to=750n
+meas tran shot_supply_w avg p_supply from=200n to=650n
+let total = (shot_w*450n + idle_w*550n)/1u * 1000
+let supply = (shot_supply_w*450n + idle_supply_w*550n)/1u * 1000
+let idle = idle_supply_w * 1000
 echo "power_mw = $&total"
 echo "supply_mw = $&supply"
-
-* IDLE SHARE
-meas tran idle_w avg p_supply from=650n to=1150n
-let idle = idle_w * 1000
 echo "idle_supply_mw = $&idle"
 .endc
 .end
