@@ -14,6 +14,8 @@ from measure.transfer import MeasurementError, read_figures
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 CHAIN_INTERVALS_NS = (2, 5, 10, 20, 30)
 CHAIN_STARTS_NS = (300, 700, 1100, 1500, 1907)
+CORE_SHOTS_NS = (2, 16, 30)     # 16 ns is none of the chain's intervals
+OFFSET_SHOTS_NS = (2, 16)
 TYPICAL = "tt_1p20V_27C"
 
 # BENCH REFERENCES
@@ -62,17 +64,44 @@ def simulate(deck, work, header, netlist, names):
         raise BenchError(f"{deck}: {error}") from error
 
 
+def held_curve(core):
+    """Pedestal, slope and curvature of the held voltage through the three core shots."""
+    (t1, h1), (t2, h2), (t3, h3) = [(t, core[f"held_{t}ns_v"]) for t in CORE_SHOTS_NS]
+    if not h1 < h2 < h3:
+        raise MeasurementError(f"the held voltage does not rise with the interval ({h1:g}, {h2:g}, {h3:g} V)")
+    curvature = ((h3 - h2) / (t3 - t2) - (h2 - h1) / (t2 - t1)) / (t3 - t1)
+    slope = (h2 - h1) / (t2 - t1) - curvature * (t1 + t2)
+    return h1 - slope * t1 - curvature * t1 ** 2, slope, curvature
+
+
+def sample_offsets(core, attenuation):
+    """Top plate after sampling, every bit at 0, less the ideal share of HELD against VREFN, for each core shot."""
+    return {t: core[f"top_{t}ns_v"] - attenuation * (core[f"vrefn_{t}ns_v"] - core[f"held_{t}ns_v"])
+            for t in CORE_SHOTS_NS}
+
+
+def sample_offset(core, attenuation):
+    """Mean sampling offset of the shots whose top plate stays above ground with every bit at 0.
+
+    With every bit at 0 after the 30 ns shot the top plate sits below ground (about -0.09 V at
+    ff_1p26V_70C), where the devices on it conduct, and it read 1.8 mV above the other two
+    shots there. A conversion sets B9 on the edge where SAMPLE falls and never sees that level.
+    """
+    offsets = sample_offsets(core, attenuation)
+    return sum(offsets[t] for t in OFFSET_SHOTS_NS) / len(OFFSET_SHOTS_NS)
+
+
 def parameters_from(core, dac, comparator):
     """Model parameters from the figures of the three block benches."""
-    slope = (core["held_30ns_v"] - core["held_2ns_v"]) / 28
-    if not slope > 0:
-        raise MeasurementError(f"the held voltage does not rise with the interval ({slope:g} V/ns)")
+    pedestal, slope, curvature = held_curve(core)
+    offset = sample_offset(core, dac["attenuation"])
     parameters = {
         "slope_v_per_ns": slope,
-        "pedestal_v": core["held_2ns_v"] - 2 * slope,
+        "curvature_v_per_ns2": curvature,
+        "pedestal_v": pedestal,
         "droop_v_per_ns": core["droop_v_per_ns"],
         "comp_offset_v": comparator["offset_mv"] / 1000,
-        "sample_offset_v": dac["sample_offset_mv"] / 1000,
+        "sample_offset_v": offset,
         "attenuation": dac["attenuation"],
         "vrefp_v": VREFP_V,
         "vrefn_v": VREFN_V,
@@ -85,10 +114,15 @@ def parameters_from(core, dac, comparator):
 
 def block_parameters(work, header, netlist):
     core = simulate("benches/model_core.sp", work, header, netlist,
-                    ["held_2ns_v", "held_30ns_v", "droop_v_per_ns"])
+                    [f"{name}_{t}ns_v" for t in CORE_SHOTS_NS for name in ("held", "top", "vrefn")]
+                    + ["droop_v_per_ns"])
     dac = simulate("benches/dac_block.sp", work, header, netlist,
                    [f"weight{bit}" for bit in range(10)] + ["attenuation", "sample_offset_mv"])
     comparator = simulate("benches/comp_block.sp", work, header, netlist, ["offset_mv"])
+    offsets = sample_offsets(core, dac["attenuation"])
+    for t in OFFSET_SHOTS_NS:
+        print(f"core_sample_offset_{t}ns_mv = {1e3 * offsets[t]:.4f}")
+    print(f"dac_sample_offset_mv = {dac['sample_offset_mv']:.4f}")
     return parameters_from(core, dac, comparator)
 
 

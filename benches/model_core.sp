@@ -1,4 +1,4 @@
-model_core: held voltage of two shots through the discriminators and the core, with sar_dac on HELD, and its droop
+model_core: held voltage of three shots through the discriminators and the core, the DAC's sampled top plate on HELD, and the droop
 .param interval = 2n
 .param start_at = 300n
 .param hold_after = 90n
@@ -65,20 +65,21 @@ Xcomparator vcm top comp_clk comp_out vdd 0 comparator
 Vcomp_clk comp_clk 0 0
 
 .control
-save held sample vdd
+save held sample top vcm vrefn vdd
 let measured = 0
 
-* 2 NS AT THE USUAL PHASE, 30 NS AT THE EARLIEST
-* These are the HOLD delays of the chain's 2 ns and 30 ns shots, 10 ns and 3 ns before a
-* rising CLK edge. Only the 30 ns shot runs on for the droop, because the top of the range
-* droops most and the 2 ns shot's microsecond would add a third to the run.
-foreach shot 2 30
-  if $shot eq 2
-    alterparam hold_after = 90.1n
-    set stop_time = 440n
-  else
+* 2 AND 16 NS AT THE USUAL PHASE, 30 NS AT THE EARLIEST
+* HOLD comes as in the chain's shots that start 10 ns and 3 ns before a rising CLK edge.
+* 16 ns is none of the chain's intervals, so the curvature is never fitted on a code that
+* the agreement compares. Only the 30 ns shot runs on for the droop, because the top of the
+* range droops most and a microsecond more on each short shot would nearly double the run.
+foreach shot 2 16 30
+  if $shot eq 30
     alterparam hold_after = 83.1n
     set stop_time = 1.5u
+  else
+    alterparam hold_after = 90.1n
+    set stop_time = 452n
   end
   alterparam interval = {$shot}n
   reset
@@ -93,6 +94,23 @@ foreach shot 2 30
   if (t_sampled > 300n) & (held_sampled > 0.3)
     echo "held_{$shot}ns_v = $&held_sampled"
     let measured = measured + 1
+
+* TOP PLATE WITH EVERY BIT AT 0, JUST BEFORE INT_RST AND CLR RISE
+* Against VCM, and VREFN at the same moment, so that the bench can take away the ideal
+* charge sharing of HELD onto the top plate.
+    let t_top = t_sampled + 19n
+    unlet top_level
+    unlet vcm_level
+    unlet vrefn_level
+    meas tran top_level find v(top) at=$&t_top
+    meas tran vcm_level find v(vcm) at=$&t_top
+    meas tran vrefn_level find v(vrefn) at=$&t_top
+    if (vcm_level > 0.3) & (vrefn_level > 0.3)
+      let top_above_vcm = top_level - vcm_level
+      echo "top_{$shot}ns_v = $&top_above_vcm"
+      echo "vrefn_{$shot}ns_v = $&vrefn_level"
+      let measured = measured + 1
+    end
   end
 end
 
@@ -107,8 +125,8 @@ if (held_start > 0.3) & (held_end > 0.3)
   let measured = measured + 1
 end
 
-if measured ne 3
-  echo "model_core: $&measured of 3 levels measured"
+if measured ne 7
+  echo "model_core: $&measured of 7 levels measured"
   quit 1
 end
 .endc

@@ -26,11 +26,12 @@ module brevflight_model (
     localparam real DECISION_DELAY_NS = 0.5;
 
     // PARAMETERS FROM THE BLOCK BENCHES
-    real slope_v_per_ns;       // held voltage per ns of ramp
+    real slope_v_per_ns;       // held voltage per ns of ramp, at zero interval
+    real curvature_v_per_ns2;  // bow of the held voltage over the interval
     real pedestal_v;           // held voltage at zero interval
     real droop_v_per_ns;       // signed drift of HELD while the hold amplifier holds
     real comp_offset_v;        // INP - INN where the decision changes
-    real sample_offset_v;      // top-plate step left by the top switch
+    real sample_offset_v;      // top-plate step left by sampling HELD
     real attenuation;          // top-plate step over the bottom-plate step
     real weight [10];          // bit weights in units, 1023 in all
     real vrefp_v, vrefn_v, vcm_v;
@@ -39,7 +40,7 @@ module brevflight_model (
     // One "name value" pair a line, as the model bench writes it from its block benches.
     // Each name must appear exactly once.
     function automatic int parameter_index(input string name);
-        string names [19];
+        string names [20];
         names[0] = "slope_v_per_ns";
         names[1] = "pedestal_v";
         names[2] = "droop_v_per_ns";
@@ -49,17 +50,18 @@ module brevflight_model (
         names[6] = "vrefp_v";
         names[7] = "vrefn_v";
         names[8] = "vcm_v";
+        names[9] = "curvature_v_per_ns2";
         for (int k = 0; k < 10; k++)
-            names[9 + k] = $sformatf("weight%0d", k);
-        for (int i = 0; i < 19; i++)
+            names[10 + k] = $sformatf("weight%0d", k);
+        for (int i = 0; i < 20; i++)
             if (name == names[i])
                 return i;
         return -1;
     endfunction
 
     initial begin : load
-        real value [19];
-        bit [18:0] seen;
+        real value [20];
+        bit [19:0] seen;
         string path, name;
         real number;
         int handle, index;
@@ -92,8 +94,9 @@ module brevflight_model (
         vrefp_v = value[6];
         vrefn_v = value[7];
         vcm_v = value[8];
+        curvature_v_per_ns2 = value[9];
         for (int k = 0; k < 10; k++)
-            weight[k] = value[9 + k];
+            weight[k] = value[10 + k];
     end
 
     // DISCRIMINATORS AND SELECT
@@ -140,14 +143,15 @@ module brevflight_model (
             ramp_ns += $realtime - ramp_from_ns;
 
     // HOLD AND SAMPLING
-    // held = pedestal + slope * ramp time + droop * (time from HOLD to the end of sampling)
-    real hold_at_ns;
+    // held = pedestal + slope * ramp + curvature * ramp^2 + droop * (time from HOLD to the end of sampling)
+    real hold_at_ns, ramp_at_hold_ns;
     real held_v;               // HELD as the DAC samples it
     int  expected_code;        // what a settled, noiseless SAR finds from held_v
 
     always @(posedge HOLD) begin
         hold_at_ns = $realtime;
-        held_v = pedestal_v + slope_v_per_ns * (ramp_ns + (ramp_running ? $realtime - ramp_from_ns : 0.0));
+        ramp_at_hold_ns = ramp_ns + (ramp_running ? $realtime - ramp_from_ns : 0.0);
+        held_v = pedestal_v + slope_v_per_ns * ramp_at_hold_ns + curvature_v_per_ns2 * ramp_at_hold_ns * ramp_at_hold_ns;
     end
 
     always @(negedge SAMPLE)

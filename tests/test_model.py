@@ -52,11 +52,21 @@ def test_a_heavy_msb_lowers_the_upper_half_only(program, tmp_path):
     assert codes(program, tmp_path, with_value("weight9", 516)) == [56, 140, 280, 556, 836]
 
 
+# held = VREFN + 0.6 LSB + 28 LSB/ns + 2e-3 LSB/ns^2, so 0.8 LSB more at 20 ns and 1.8 at 30 ns
+def test_curvature_raises_the_long_intervals(program, tmp_path):
+    assert codes(program, tmp_path, with_value("curvature_v_per_ns2", 1e-6)) == [56, 140, 280, 561, 842]
+
+
+def test_negative_curvature_lowers_them(program, tmp_path):
+    assert codes(program, tmp_path, with_value("curvature_v_per_ns2", -1e-6)) == [56, 140, 280, 559, 838]
+
+
 # PARAMETER FILES THAT MUST FAIL
 @pytest.mark.parametrize("parameters", [
     "\n".join(BINARY.splitlines()[:-1]) + "\n",
     BINARY + "weight9 512\n",
     BINARY.replace("attenuation 1", "attenuation one"),
+    "".join(line + "\n" for line in BINARY.splitlines() if not line.startswith("curvature_v_per_ns2")),
     BINARY + "gain 2\n",
     "",
 ])
