@@ -21,7 +21,7 @@ Runs
 ==============  ====================  ====================  ====================
 figure          tt_1p20V_27C          ss_1p14V_0C           ff_1p26V_70C
 ==============  ====================  ====================  ====================
-curvature       1.45 uV/ns^2           1.83 uV/ns^2           1.66 uV/ns^2
+curvature       1.45 uV/ns^2          1.83 uV/ns^2          1.66 uV/ns^2
 codes before    63 145 283 558 833    57 131 255 503 751    not run
 codes after     63 145 282 557 833    57 131 255 503 751    69 161 314 620 927
 chain (tt)      63 145 282 556 832
