@@ -28,25 +28,43 @@ module brevflight_ctrl (
         WAIT,
         SETTLE,
         TRACK,
-        CONVERT,
-        FINISH
+        CONVERT
     } state_t;
 
     state_t     state;
-    logic [9:0] trial;        // one-hot bit under decision
+    logic [9:0] trial;          // one-hot bit under decision
     logic       decide;
+    logic       clear;          // CLR and INT_RST
+    logic       released_meta, released;
     logic       started_meta, started_sync;
-    logic       busy;         // HOLD to the idle return
-    logic       start_caught, start_meta, start_sync;
+    logic       start_seen, clear_late, blocked_lost;
+    logic       repeat_caught, repeat_meta, repeat_sync;
+    logic       blocked_caught, blocked_meta, blocked_sync;
     logic       stopped_meta, stopped_sync;
     logic       gate_enable, gate_open, gclk;
     logic       decide_open;
 
+    // One register drives both, so a late release can never leave one of them set.
+    assign CLR     = clear;
+    assign INT_RST = clear;
+
+    // RESET SYNCHRONISER, FREE CLOCK
+    // Every other register and both latches take their reset from released. RST_N clears
+    // it at once, and it rises on a CLK edge, so the flow times the release like data.
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            released_meta <= 1'b0;
+            released      <= 1'b0;
+        end else begin
+            released_meta <= 1'b1;
+            released      <= released_meta;
+        end
+
     // STARTED SYNCHRONISER, FREE CLOCK
     // STARTED is synchronised rather than the pin, because a 4 ns START pulse
     // falls between two CLK edges in most shots.
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge released)
+        if (!released) begin
             started_meta <= 1'b0;
             started_sync <= 1'b0;
         end else begin
@@ -54,52 +72,101 @@ module brevflight_ctrl (
             started_sync <= started_meta;
         end
 
+    // START WHILE THE GATING IGNORES IT
+    // The gating takes one START between CLR falling and rising again. start_seen is set by
+    // the first of them, so any START while it is set, or once STARTED is synchronised, is
+    // one that the gating could not take and belongs to the running shot (repeat_caught). A
+    // START while CLR is high, or in the half cycle after CLR falls, before the gating has
+    // surely let go, belongs to the shot that has just ended (blocked_caught). Each catcher
+    // is cleared only by its own synchroniser: repeat_caught's on gclk, which runs from two
+    // cycles after STARTED until CLR falls, and blocked_caught's on the free CLK, because the
+    // gated clock stops in the cycle after CLR falls.
+    //
+    // A START just after CLR falls can set start_seen while the gating still ignores it. It
+    // then raises OVERRUN as a blocked START with no conversion after it (blocked_lost), and
+    // start_seen is cleared, so that the next shot's own START does not count as a second.
+    logic seen_clear, repeat_clear_n, blocked_clear_n;
+
+    assign seen_clear      = clear | blocked_lost;
+    assign repeat_clear_n  = released & !repeat_sync;
+    assign blocked_clear_n = released & !blocked_sync;
+
+    always_ff @(posedge START or posedge seen_clear)
+        if (seen_clear)
+            start_seen <= 1'b0;
+        else
+            start_seen <= 1'b1;
+
+    always_ff @(posedge START or negedge repeat_clear_n)
+        if (!repeat_clear_n)
+            repeat_caught <= 1'b0;
+        else
+            repeat_caught <= repeat_caught | start_seen | started_sync;
+
+    always_ff @(posedge START or negedge blocked_clear_n)
+        if (!blocked_clear_n)
+            blocked_caught <= 1'b0;
+        else
+            blocked_caught <= blocked_caught | clear | clear_late;
+
+    always_ff @(posedge CLK or negedge released)
+        if (!released) begin
+            blocked_meta <= 1'b0;
+            blocked_sync <= 1'b0;
+        end else begin
+            blocked_meta <= blocked_caught;
+            blocked_sync <= blocked_meta;
+        end
+
     // CLOCK GATE
-    // The latch is transparent while CLK is low, so gclk has no glitch.
-    assign gate_enable = started_sync | (state != IDLE);
+    // The latch is transparent while CLK is low, so gclk has no glitch. The clock runs
+    // while CLR is high, so every release of CLR happens in IDLE on a gated edge.
+    // The reset closes the gate through the latch's input, not its reset, because synthesis
+    // builds a reset latch from the enable and the reset would then gate CLK.
+    assign gate_enable = released
+                         & (started_sync | blocked_sync | blocked_lost | clear | (state != IDLE));
 
     always_latch
-        if (!RST_N)
-            gate_open <= 1'b0;
-        else if (!CLK)
+        if (!CLK)
             gate_open <= gate_enable;
 
     assign gclk = CLK & gate_open;
 
-    // START WHILE BUSY
-    // A START pulse can fall between two CLK edges, so its edge is caught by a
-    // flip-flop of its own, which is held clear while the sequencer is not busy.
-    always_ff @(posedge START or negedge busy)
-        if (!busy)
-            start_caught <= 1'b0;
-        else
-            start_caught <= 1'b1;
+    // CLR, HALF A CYCLE LATE
+    // Transparent while gclk is low, as it is in reset, so it needs no reset of its own.
+    always_latch
+        if (!gclk)
+            clear_late <= clear;
 
-    // PIN SYNCHRONISERS, GATED CLOCK
-    // Both chains are flushed before they are read, at HOLD and after it.
-    always_ff @(posedge gclk or negedge RST_N)
-        if (!RST_N) begin
-            start_meta   <= 1'b0;
-            start_sync   <= 1'b0;
+    // SYNCHRONISERS, GATED CLOCK
+    // STOPPED's is flushed before it is read, two cycles after HOLD.
+    always_ff @(posedge gclk or negedge released)
+        if (!released) begin
             stopped_meta <= 1'b0;
             stopped_sync <= 1'b0;
+            repeat_meta  <= 1'b0;
+            repeat_sync  <= 1'b0;
         end else begin
-            start_meta   <= start_caught;
-            start_sync   <= start_meta;
             stopped_meta <= STOPPED;
             stopped_sync <= stopped_meta;
+            repeat_meta  <= repeat_caught;
+            repeat_sync  <= repeat_meta;
         end
 
+    always_ff @(posedge gclk or negedge released)
+        if (!released)
+            blocked_lost <= 1'b0;
+        else
+            blocked_lost <= blocked_sync & !started_sync;
+
     // SEQUENCER
-    // Reset leaves the sequencer in FINISH with CLR and INT_RST high, so the
-    // first clock after RST_N releases the gating and the integrator.
-    always_ff @(posedge gclk or negedge RST_N)
-        if (!RST_N) begin
-            state   <= FINISH;
-            busy    <= 1'b0;
+    // Reset leaves the sequencer in IDLE with CLR and INT_RST high. IDLE releases them on
+    // every gated edge, so a register that leaves reset one edge late only delays it.
+    always_ff @(posedge gclk or negedge released)
+        if (!released) begin
+            state   <= IDLE;
+            clear   <= 1'b1;
             HOLD    <= 1'b0;
-            INT_RST <= 1'b1;
-            CLR     <= 1'b1;
             SAMPLE  <= 1'b1;
             decide  <= 1'b0;
             trial   <= '0;
@@ -110,9 +177,16 @@ module brevflight_ctrl (
             OVERRUN <= 1'b0;
         end else begin
             case (state)
-                IDLE:
+                // The DAC tracks HELD with its top plate at VCM while idle, so a
+                // sampling never starts from the charge of the previous code. B keeps
+                // the last code while SAMPLE is high, because the bottom plates are then
+                // off the references.
+                IDLE: begin
+                    clear  <= 1'b0;
+                    SAMPLE <= 1'b1;
                     if (started_sync)
                         state <= RECOVER;
+                end
 
                 // One cycle more before HOLD, so the sample-and-hold has recovered
                 // from the ramp when it opens, 60 ns after the longest interval.
@@ -120,16 +194,19 @@ module brevflight_ctrl (
                     state <= WAIT;
 
                 WAIT: begin
-                    busy    <= 1'b1;
-                    HOLD    <= 1'b1;
-                    DONE    <= 1'b0;
-                    OVERRUN <= 1'b0;
-                    state   <= SETTLE;
+                    HOLD  <= 1'b1;
+                    DONE  <= 1'b0;
+                    state <= SETTLE;
                 end
 
-                // Second cycle of the DAC's sampling.
-                SETTLE:
+                // Second cycle of the DAC's sampling. B leaves the last code here, a cycle
+                // before SAMPLE falls, so only B9's buffer switches with SAMPLE. Every
+                // switching buffer dips VDD, and a whole code switching on that edge moved
+                // HELD by 1.2 LSB after the DAC had sampled.
+                SETTLE: begin
+                    B     <= '0;
                     state <= TRACK;
+                end
 
                 TRACK: begin
                     SAMPLE <= 1'b0;
@@ -146,36 +223,37 @@ module brevflight_ctrl (
                 // reset's slew moves PBIAS, which the hold amplifier shares.
                 CONVERT: begin
                     if (trial[9]) begin
-                        HOLD    <= 1'b0;
-                        INT_RST <= 1'b1;
-                        CLR     <= 1'b1;
+                        HOLD  <= 1'b0;
+                        clear <= 1'b1;
+                        B[9]  <= CMP;
                     end
-                    B <= (B & ~trial) | (CMP ? trial : '0) | (trial >> 1);
+                    // The bit under trial takes the decision and the next one is tried.
+                    for (int bit_index = 0; bit_index < 9; bit_index++)
+                        if (trial[bit_index])
+                            B[bit_index] <= CMP;
+                        else if (trial[bit_index + 1])
+                            B[bit_index] <= 1'b1;
                     trial <= trial >> 1;
                     if (trial[0]) begin
-                        CODE   <= (B & ~trial) | (CMP ? trial : '0);
+                        CODE   <= {B[9:1], CMP};
                         DONE   <= 1'b1;
                         decide <= 1'b0;
-                        state  <= FINISH;
+                        state  <= IDLE;
                     end
-                end
-
-                // The DAC tracks HELD with its top plate at VCM while idle, so a
-                // sampling never starts from the charge of the previous code.
-                FINISH: begin
-                    busy    <= 1'b0;
-                    INT_RST <= 1'b0;
-                    CLR     <= 1'b0;
-                    SAMPLE  <= 1'b1;
-                    B       <= '0;
-                    state   <= IDLE;
                 end
 
                 default:
-                    state <= FINISH;
+                    state <= IDLE;
             endcase
 
-            if (busy && start_sync)
+            // OVERRUN
+            // Cleared as a conversion leaves IDLE. A blocked START is seen by the fourth
+            // gated edge after CLR falls at the latest, and a conversion begun by a START in
+            // the half cycle after CLR fell leaves IDLE on the third. A blocked START seen on
+            // the edge that leaves IDLE or in RECOVER began this conversion, so it is dropped.
+            if (state == IDLE && started_sync)
+                OVERRUN <= repeat_sync;
+            else if (repeat_sync || (blocked_sync && state != RECOVER))
                 OVERRUN <= 1'b1;
         end
 
@@ -183,7 +261,7 @@ module brevflight_ctrl (
     // A latch transparent while CLK is high holds the decision enable, so
     // CMP_CLK follows the low half of CLK without a glitch at either edge.
     always_latch
-        if (!RST_N)
+        if (!released)
             decide_open <= 1'b0;
         else if (CLK)
             decide_open <= decide;

@@ -39,11 +39,11 @@ def test_control_error_exit_without_failures():
 # SYSTEM TESTBENCH
 def test_system_pass():
     assert read_system_log(case("logic_system_pass.log"), 0) == {
-        "shots": 153, "checks": 9434, "failures": 0, "listed misses": 1}
+        "shots": 219, "checks": 15889, "failures": 0, "listed misses": 1}
 
 
 def test_system_failures():
-    assert read_system_log(case("logic_system_fail.log"), 0)["failures"] == 3
+    assert read_system_log(case("logic_system_fail.log"), 0)["failures"] == 2
 
 
 def test_system_watchdog_is_not_a_count():

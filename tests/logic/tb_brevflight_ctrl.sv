@@ -205,7 +205,7 @@ module tb_brevflight_ctrl;
         check(near(clr_fall - done_rise, PERIOD), "CLR falls one cycle after DONE");
         check(int_rst_fall == clr_fall, "INT_RST falls with CLR");
         check(sample_rise == clr_fall && SAMPLE === 1'b1, "SAMPLE rises with CLR falling and stays high");
-        check(B === 10'd0, "B cleared when idle");
+        check(B === CODE, "B kept at CODE when idle");
 
         idle_clock_edges = 0;
         repeat (5) @(posedge CLK);
@@ -235,10 +235,13 @@ module tb_brevflight_ctrl;
         #0.5 RST_N = 1'b0;
         repeat (3) @(posedge CLK);
         #1 check_reset("power-up");
+        // The release passes the reset synchroniser's two flip-flops first.
         @(negedge CLK) RST_N = 1'b1;
         reset_done = 1'b1;
+        repeat (2) @(posedge CLK) #1;
+        check(CLR === 1'b1 && INT_RST === 1'b1, "CLR and INT_RST high two clocks after reset");
         @(posedge CLK) #1;
-        check(CLR === 1'b0 && INT_RST === 1'b0, "CLR and INT_RST fall one clock after reset");
+        check(CLR === 1'b0 && INT_RST === 1'b0, "CLR and INT_RST fall three clocks after reset");
         repeat (3) @(posedge CLK);
 
         // CODES ACROSS THE RANGE
