@@ -8,11 +8,11 @@ set clk_period 20.0
 # CLOCKS
 create_clock -name CLK -period $clk_period [get_ports CLK]
 
-# gclk = CLK & gate_open: the latch-based clock gate of every register but the STARTED
-# synchroniser. It takes no generated clock: no divider sits behind the gate, the timer
-# traces gclk's latency through the gate's clock input alone, and it keeps the gate's own
-# setup and hold checks against gate_open, which a generated clock on the gate's output
-# would remove.
+# gclk = CLK & gate_open: the latch-based clock gate of the sequencer, the SAR register, the
+# STOPPED and repeat_caught synchronisers and the latch that holds CLR half a cycle longer.
+# It takes no generated clock: no divider sits behind the gate, the timer traces gclk's
+# latency through the gate's clock input alone, and it keeps the gate's own setup and hold
+# checks against gate_open, which a generated clock on the gate's output would remove.
 
 # CMP_CLK = !CLK & decide_open: the comparator's clock, high in the low half of CLK while
 # the SAR decides. It leaves the block as a forwarded clock, a generated clock on its port,
@@ -21,8 +21,8 @@ create_clock -name CLK -period $clk_period [get_ports CLK]
 # an unconstrained endpoint.
 create_generated_clock -name cmp_clk -source [get_ports CLK] -combinational -invert [get_ports CMP_CLK]
 
-# START clocks the flip-flop that catches a START pulse while the sequencer is busy
-# (OVERRUN). A 4 ns pulse once a microsecond is the narrowest that the benches give.
+# START clocks the flip-flops that catch a START pulse which the gating ignores (OVERRUN).
+# A 4 ns pulse once a microsecond is the narrowest that the benches give.
 create_clock -name start -period 1000.0 -waveform {0.0 4.0} [get_ports START]
 
 # Each register sees its clock after the built tree.
@@ -57,17 +57,20 @@ set async_bound 2.0
 # STARTED: the gating's START flip-flop, synchronised by started_meta and started_sync on CLK.
 # STOPPED: the gating's STOP flip-flop, synchronised by stopped_meta and stopped_sync on gclk
 # and read two cycles after HOLD, when STOP has long settled.
-# RST_N: asserted at any time and released with CLK running, at any phase. The bound keeps
-# the release's spread over the registers within 2 ns. The logic has no reset synchroniser,
-# so a release within a register's recovery time of a gclk edge is not covered here.
-set async_inputs [get_ports {STARTED STOPPED RST_N}]
+set async_inputs [get_ports {STARTED STOPPED}]
 set_input_delay 0.0 -clock CLK $async_inputs
 set_max_delay $async_bound -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# START's catching flip-flop against the sequencer: start_caught is synchronised by
-# start_meta and start_sync on gclk, and busy clears start_caught while the sequencer is idle,
-# long after any START. Both crossings keep a bound of one CLK period and no hold check.
+# RST_N reaches only the reset synchroniser (released_meta and released on CLK), which clears
+# at once and releases on a CLK edge, so the pin has no timing. The synchronised reset is
+# timed like data, with recovery and removal at every register it clears.
+set_input_delay 0.0 -clock CLK [get_ports RST_N]
+set_false_path -from [get_ports RST_N]
+
+# START's catching flip-flops against CLK: repeat_caught and blocked_caught are synchronised
+# on gclk and CLK and cleared by their own synchronisers, and start_seen is cleared by CLR.
+# The crossings to and from CLK keep a bound of one CLK period and no hold check.
 set_max_delay $clk_period -ignore_clock_latency -from [get_clocks start] -to [get_clocks CLK]
 set_max_delay $clk_period -ignore_clock_latency -from [get_clocks CLK] -to [get_clocks start]
 # (hold checks of the two crossings above)

@@ -2,17 +2,20 @@
 """Figures of the control logic's ORFS flow, from build/flow (make flow).
 
 Prints, one a line:
-    setup_slack_ns = X   worst setup slack of 6_final.odb over the slow and fast Liberty
-    hold_slack_ns = Y    worst hold slack over the same two corners
-    violations = N       routing violations of the detailed route report plus the DRC
-                         markers of the kit's deck on 6_final.gds
+    setup_slack_ns = X     worst setup slack of 6_final.odb over the slow and fast Liberty
+    hold_slack_ns = Y      worst hold slack over the same two corners
+    recovery_slack_ns = R  worst recovery slack at the pins of the synchronised reset
+    removal_slack_ns = M   worst removal slack at the same pins
+    violations = N         routing violations of the detailed route report plus the DRC
+                           markers of the kit's deck on 6_final.gds
 
 Each corner is timed in an openroad session of its own (flow/figures.tcl), with the SDC
 and its 5% derate. The netlist of brevflight_ctrl_gates that signoff hands over
 ($SIGNOFF_NETLIST, else build/flow/brevflight_ctrl_gates.spice) must hold the layout's cells,
 kind by kind, so the power bench simulates the layout that was timed. A missing report or
-database, a number that can't be read, a failed openroad session or a netlist that is not
-the layout's ends it with a non-zero exit and no figure.
+database, a number that can't be read, a failed openroad session, a reset pin without its
+recovery or removal check or a netlist that is not the layout's ends it with a non-zero exit
+and no figure.
 """
 import argparse
 import os
@@ -34,6 +37,7 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+CHECKS = ("setup", "hold", "recovery", "removal")
 
 
 class FigureError(Exception):
@@ -41,14 +45,14 @@ class FigureError(Exception):
 
 
 def corner_slacks(text):
-    """Setup and hold slack (ns) from the output of flow/figures.tcl."""
+    """{check: slack in ns} for setup, hold, recovery and removal from the output of flow/figures.tcl."""
     found = {}
-    for name in ("setup", "hold"):
+    for name in CHECKS:
         values = re.findall(rf"^corner_{name}_slack_ns {NUMBER}\s*$", text, re.MULTILINE)
         if len(values) != 1:
             raise FigureError(f"{len(values)} {name} slack lines in the timer's output, not one")
         found[name] = float(values[0])
-    return found["setup"], found["hold"]
+    return found
 
 
 def layout_cells(text):
@@ -105,12 +109,17 @@ def compare_cells(layout, netlist):
 
 
 def worst_slacks(corners):
-    """Worst setup and worst hold slack over {corner: (setup, hold)}; every corner must be there."""
+    """{check: worst slack} over {corner: {check: slack}}; every corner and check must be there."""
     missing = sorted(set(LIBERTY) - set(corners))
     if missing:
         raise FigureError(f"no slack at corner {', '.join(missing)}")
-    return (min(setup for setup, _ in corners.values()),
-            min(hold for _, hold in corners.values()))
+    worst = {}
+    for name in CHECKS:
+        values = [slacks[name] for slacks in corners.values() if name in slacks]
+        if len(values) != len(corners):
+            raise FigureError(f"no {name} slack at some corner")
+        worst[name] = min(values)
+    return worst
 
 
 def route_violations(path):
@@ -142,7 +151,7 @@ def drc_markers(path):
 
 
 def time_corner(corner, liberty_dir, openroad):
-    """Run flow/figures.tcl at one corner; returns ((setup, hold) in ns, {cell: count})."""
+    """Run flow/figures.tcl at one corner; returns ({check: slack in ns}, {cell: count})."""
     env = dict(os.environ,
                FIGURES_LIB=str(Path(liberty_dir) / LIBERTY[corner]),
                FIGURES_ODB=str(RESULTS / "6_final.odb"),
@@ -154,7 +163,7 @@ def time_corner(corner, liberty_dir, openroad):
         sys.stderr.write(run.stdout[-3000:] + run.stderr[-3000:])
         raise FigureError(f"openroad failed at the {corner} corner (exit {run.returncode})")
     for line in run.stdout.splitlines():
-        if line.startswith(("latch borrows:", "worst ")):
+        if line.startswith(("latch borrows:", "worst ", "reset pin exempt:")):
             print(f"{corner}: {line}", file=sys.stderr)
     return corner_slacks(run.stdout), layout_cells(run.stdout)
 
@@ -178,18 +187,18 @@ def main(argv=None):
             corners[corner], layout = time_corner(corner, liberty_dir, args.openroad)
         netlist = os.environ.get("SIGNOFF_NETLIST") or GATES
         compare_cells(layout, netlist_cells(netlist))
-        setup, hold = worst_slacks(corners)
+        worst = worst_slacks(corners)
         routing = route_violations(REPORTS / "5_route_drc.rpt")
         drc = drc_markers(DRC_REPORT)
     except FigureError as error:
         print(f"figures.py: {error}", file=sys.stderr)
         return 1
-    for corner, (corner_setup, corner_hold) in corners.items():
-        print(f"{corner}: setup slack {corner_setup:.4f} ns, hold slack {corner_hold:.4f} ns", file=sys.stderr)
+    for corner, slacks in corners.items():
+        print(f"{corner}: " + ", ".join(f"{name} slack {slacks[name]:.4f} ns" for name in CHECKS), file=sys.stderr)
     print(f"routing violations {routing}, DRC markers {drc}", file=sys.stderr)
     print(f"netlist {netlist}: the layout's {sum(layout.values())} cells", file=sys.stderr)
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
+    for name in CHECKS:
+        print(f"{name}_slack_ns = {worst[name]:.4f}")
     print(f"violations = {routing + drc}")
     return 0
 

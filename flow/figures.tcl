@@ -1,5 +1,5 @@
 # Times the final layout of the control logic at one Liberty corner and prints its worst
-# setup and hold slack in ns. flow/figures.py runs it once for each corner.
+# setup, hold, recovery and removal slack in ns. flow/figures.py runs it once for each corner.
 # Inputs, from the environment: FIGURES_LIB (the corner's Liberty), FIGURES_ODB (the final
 # database), FIGURES_SPEF (its extracted parasitics) and FIGURES_SDC (the constraints).
 # It also lists the layout's cells. Any missing input, or no timed path, stops it with an
@@ -44,8 +44,12 @@ if {[llength $ends] == 0} {
     error "figures.tcl: no timed setup path"
 }
 set setup ""
+set recovery [dict create]
 foreach end $ends {
     set slack [sta::time_sta_ui [$end slack]]
+    if {[$end check_role] eq "recovery"} {
+        dict set recovery [get_full_name [[$end vertex] pin]] $slack
+    }
     if {[$end is_latch_check] && $slack == 0.0} {
         set slack [borrow_left $end]
         puts [format "latch borrows: %s, may still borrow %.4f ns" [get_full_name [[$end vertex] pin]] $slack]
@@ -63,12 +67,70 @@ if {[llength $ends] == 0} {
     error "figures.tcl: no timed hold path"
 }
 set hold ""
+set removal [dict create]
 foreach end $ends {
     set slack [sta::time_sta_ui [$end slack]]
+    if {[$end check_role] eq "removal"} {
+        dict set removal [get_full_name [[$end vertex] pin]] $slack
+    }
     if {$hold eq "" || $slack < $hold} {
         set hold $slack
         set hold_end [get_full_name [[$end vertex] pin]]
     }
+}
+
+# RECOVERY AND REMOVAL OF THE SYNCHRONISED RESET
+# Every asynchronous pin of a register clocked by CLK, gated or not, must carry both checks.
+# Only two kinds of pin are exempt: those that the RST_N port drives through buffers alone
+# (the reset synchroniser's own flip-flops) and those tied to a constant.
+proc buffered_sinks {net} {
+    set sinks {}
+    set nets [list $net]
+    while {[llength $nets] > 0} {
+        set net [lindex $nets 0]
+        set nets [lrange $nets 1 end]
+        foreach pin [get_pins -quiet -of_objects $net -filter "direction==input"] {
+            set cell [get_cells -of_objects $pin]
+            if {[string match "sg13g2_buf_*" [get_property $cell ref_name]]} {
+                lappend nets [get_nets -of_objects [get_pins -of_objects $cell -filter "direction==output"]]
+            } else {
+                lappend sinks [get_full_name $pin]
+            }
+        }
+    }
+    return $sinks
+}
+
+set from_reset_port [buffered_sinks [get_nets RST_N]]
+set reset_recovery ""
+set reset_removal ""
+set reset_pins 0
+foreach pin [all_registers -clock CLK -async_pins] {
+    set name [get_full_name $pin]
+    set drivers [get_pins -quiet -of_objects [get_nets -of_objects $pin] -filter "direction==output"]
+    set tied [expr {[llength $drivers] == 1
+        && [string match "sg13g2_tie*" [get_property [get_cells -of_objects $drivers] ref_name]]}]
+    if {$name in $from_reset_port || $tied} {
+        puts "reset pin exempt: $name"
+        continue
+    }
+    if {![dict exists $recovery $name] || ![dict exists $removal $name]} {
+        error "figures.tcl: $name has no recovery or no removal check"
+    }
+    incr reset_pins
+    set slack [dict get $recovery $name]
+    if {$reset_recovery eq "" || $slack < $reset_recovery} {
+        set reset_recovery $slack
+        set recovery_end $name
+    }
+    set slack [dict get $removal $name]
+    if {$reset_removal eq "" || $slack < $reset_removal} {
+        set reset_removal $slack
+        set removal_end $name
+    }
+}
+if {$reset_pins == 0} {
+    error "figures.tcl: no register pin of the synchronised reset"
 }
 
 # CELLS OF THE LAYOUT
@@ -87,5 +149,9 @@ dict for {master count} $counts {
 
 puts "worst setup endpoint: $setup_end"
 puts "worst hold endpoint: $hold_end"
+puts "worst recovery endpoint: $recovery_end, of $reset_pins reset pins"
+puts "worst removal endpoint: $removal_end"
 puts [format "corner_setup_slack_ns %.4f" $setup]
 puts [format "corner_hold_slack_ns %.4f" $hold]
+puts [format "corner_recovery_slack_ns %.4f" $reset_recovery]
+puts [format "corner_removal_slack_ns %.4f" $reset_removal]

@@ -20,8 +20,10 @@ def case(name):
 
 # TIMER OUTPUT
 def test_corner_slacks_known_answer():
-    assert figures.corner_slacks(case("flow_timer_slow.txt")) == (0.8098, 0.3307)
-    assert figures.corner_slacks(case("flow_timer_fast.txt")) == (1.4844, -0.0125)
+    assert figures.corner_slacks(case("flow_timer_slow.txt")) == {
+        "setup": 0.8098, "hold": 0.3307, "recovery": 18.3173, "removal": 0.4039}
+    assert figures.corner_slacks(case("flow_timer_fast.txt")) == {
+        "setup": 1.4844, "hold": -0.0125, "recovery": 19.1851, "removal": -0.021}
 
 
 def test_garbled_timer_output_fails():
@@ -29,6 +31,11 @@ def test_garbled_timer_output_fails():
         figures.corner_slacks(case("flow_timer_garbled.txt"))
     with pytest.raises(FigureError):
         figures.corner_slacks("")
+
+
+def test_timer_output_without_removal_fails():
+    with pytest.raises(FigureError, match="removal"):
+        figures.corner_slacks(case("flow_timer_no_removal.txt"))
 
 
 def test_layout_cells_known_answer():
@@ -39,19 +46,28 @@ def test_layout_cells_known_answer():
 
 
 # WORST OVER THE TWO CORNERS
+def slacks(setup, hold, recovery, removal):
+    return {"setup": setup, "hold": hold, "recovery": recovery, "removal": removal}
+
+
 @pytest.mark.parametrize("slow, fast, worst", [
-    ((0.5, 0.3), (1.5, 0.1), (0.5, 0.1)),     # slow worse in setup, fast worse in hold
-    ((1.5, 0.1), (0.5, 0.3), (0.5, 0.1)),     # fast worse in setup, slow worse in hold
-    ((-0.2, 0.4), (0.7, -0.05), (-0.2, -0.05)),
+    # slow worse in setup and removal, fast worse in hold and recovery
+    (slacks(0.5, 0.3, 19.0, 0.1), slacks(1.5, 0.1, 18.0, 0.4), slacks(0.5, 0.1, 18.0, 0.1)),
+    # the other way round
+    (slacks(1.5, 0.1, 18.0, 0.4), slacks(0.5, 0.3, 19.0, 0.1), slacks(0.5, 0.1, 18.0, 0.1)),
+    (slacks(-0.2, 0.4, 0.3, -0.02), slacks(0.7, -0.05, -0.6, 0.2), slacks(-0.2, -0.05, -0.6, -0.02)),
 ])
 def test_worst_is_picked_in_either_order(slow, fast, worst):
     assert figures.worst_slacks({"slow": slow, "fast": fast}) == worst
     assert figures.worst_slacks({"fast": fast, "slow": slow}) == worst
 
 
-def test_a_missing_corner_fails():
+def test_a_missing_corner_or_check_fails():
     with pytest.raises(FigureError):
-        figures.worst_slacks({"slow": (1.0, 1.0)})
+        figures.worst_slacks({"slow": slacks(1.0, 1.0, 1.0, 1.0)})
+    without_recovery = {"setup": 1.0, "hold": 1.0, "removal": 1.0}
+    with pytest.raises(FigureError, match="recovery"):
+        figures.worst_slacks({"slow": slacks(1.0, 1.0, 1.0, 1.0), "fast": without_recovery})
 
 
 # ROUTING AND DRC REPORTS
@@ -171,9 +187,11 @@ def tiny_env(tiny, **changes):
 def test_timer_script_against_the_timers_own_report(tiny):
     run = openroad((ROOT / "flow" / "figures.tcl").read_text(), tiny, **tiny_env(tiny))
     assert run.returncode == 0, run.stdout + run.stderr
-    setup, hold = figures.corner_slacks(run.stdout)
+    found = figures.corner_slacks(run.stdout)
+    setup, hold = found["setup"], found["hold"]
     assert figures.layout_cells(run.stdout) == {
-        "sg13g2_tiehi": 1, "sg13g2_dfrbpq_1": 2, "sg13g2_inv_1": 1, "sg13g2_dlhq_1": 1}
+        "sg13g2_tiehi": 1, "sg13g2_dfrbpq_1": 3, "sg13g2_inv_1": 1, "sg13g2_dlhq_1": 1}
+    assert "reset pin exempt: release/RESET_B" in run.stdout
 
     # The latch borrows, so the worst setup is the time that it may still borrow, and the
     # worst hold is the timer's own worst hold slack.
@@ -187,6 +205,12 @@ set_timing_derate -late 1.05
 read_spef $::env(FIGURES_SPEF)
 report_checks -to pass/D -digits 4
 puts "worst_hold [sta::time_sta_ui [sta::worst_slack_cmd min]]"
+foreach pin {{launch/RESET_B capture/RESET_B}} {{
+    foreach {{delay role}} {{max recovery min removal}} {{
+        set end [lindex [find_timing_paths -to [get_pins $pin] -path_delay $delay] 0]
+        puts "$role $pin [$end check_role] [sta::time_sta_ui [$end slack]]"
+    }}
+}}
 """, tiny, **tiny_env(tiny))
     assert check.returncode == 0, check.stdout + check.stderr
     most = float(re.search(r"max time borrow\s+(\S+)", check.stdout).group(1))
@@ -195,6 +219,23 @@ puts "worst_hold [sta::time_sta_ui [sta::worst_slack_cmd min]]"
     assert setup == pytest.approx(most - used, abs=1e-4)
     assert 0 < setup < 5.0
     assert hold == pytest.approx(float(re.search(r"worst_hold (\S+)", check.stdout).group(1)), abs=1e-4)
+
+    # Recovery and removal are the worse of the two reset pins in the timer's own report.
+    for role in ("recovery", "removal"):
+        found_roles = re.findall(rf"^{role} \S+ (\S+) (\S+)$", check.stdout, re.MULTILINE)
+        assert [kind for kind, _ in found_roles] == [role, role]
+        assert found[role] == pytest.approx(min(float(slack) for _, slack in found_roles), abs=1e-4)
+        assert found[role] > 0
+
+
+@needs_openroad
+def test_timer_script_fails_when_a_reset_pin_is_not_timed(tiny):
+    untimed = tiny / "untimed.sdc"
+    untimed.write_text((tiny / "flow_tiny.sdc").read_text() + "set_false_path -hold -to [get_pins capture/RESET_B]\n")
+    run = openroad((ROOT / "flow" / "figures.tcl").read_text(), tiny, **tiny_env(tiny, FIGURES_SDC=str(untimed)))
+    assert run.returncode != 0
+    assert "capture/RESET_B has no recovery or no removal check" in run.stdout + run.stderr
+    assert "corner_removal_slack_ns" not in run.stdout
 
 
 @needs_openroad
