@@ -18,19 +18,19 @@ Xgates CLK RST_N START STARTED STOPPED CMP HOLD INT_RST CLR SAMPLE CMP_CLK
 .ends brevflight_ctrl
 
 * ONE 20 NS SHOT
-Vstart start_src 0 pwl(0 0 200n 0 200.2n {vdd} 204n {vdd} 204.2n 0)
-Vfe fe_src 0 pwl(0 0.3 220n 0.3 220.2n 0.95 224n 0.95 224.2n 0.3)
+Vstart start_src 0 pwl(0 0 240n 0 240.2n {vdd} 244n {vdd} 244.2n 0)
+Vfe fe_src 0 pwl(0 0.3 260n 0.3 260.2n 0.95 264n 0.95 264.2n 0.3)
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 750n
+.tran 1n 790n
 .save v(vdd) v(vcm_src) v(vrefp_src) v(vrefn_src) v(iref) i(vsupply) i(vvcm) i(vvrefp) i(vvrefn) v(done)
 
 .control
 run
 
 * ENERGY OF THE SHOT, THEN THE IDLE REST OF THE PERIOD
-* The shot's energy is taken from START to 650 ns, 100 ns after FINISH. The rest of the 1 us
+* The shot's energy is taken from START to 690 ns, 100 ns after CLR falls. The rest of the 1 us
 * period counts at the idle power of the next 100 ns, five whole CLK periods, because idle
 * repeats every CLK period and each simulated ns of the kit-cell logic is costly.
 let p_supply = -v(vdd) * i(vsupply)
@@ -40,14 +40,14 @@ let p_total = p_supply + p_refs + p_bias
 let half = v(vdd)[length(v(vdd)) - 1]/2
 let tdone = -1
 meas tran tdone when v(done)=$&half rise=1
-if (tdone < 200n) | (tdone > 600n)
-  echo "power: no DONE between START and 600 ns"
+if (tdone < 240n) | (tdone > 640n)
+  echo "power: no DONE between START and 640 ns"
   quit 1
 end
-meas tran shot_w avg p_total from=200n to=650n
-meas tran idle_w avg p_total from=650n to=750n
-meas tran idle_supply_w avg p_supply from=650n to=750n
-meas tran shot_supply_w avg p_supply from=200n to=650n
+meas tran shot_w avg p_total from=240n to=690n
+meas tran idle_w avg p_total from=690n to=790n
+meas tran idle_supply_w avg p_supply from=690n to=790n
+meas tran shot_supply_w avg p_supply from=240n to=690n
 let total = (shot_w*450n + idle_w*550n)/1u * 1000
 let supply = (shot_supply_w*450n + idle_supply_w*550n)/1u * 1000
 let idle = idle_supply_w * 1000

@@ -180,12 +180,16 @@ module brevflight_ctrl (
                 // The DAC tracks HELD with its top plate at VCM while idle, so a
                 // sampling never starts from the charge of the previous code. B keeps
                 // the last code while SAMPLE is high, because the bottom plates are then
-                // off the references.
+                // off the references. It clears as the conversion leaves IDLE, two cycles
+                // before HOLD, because the supply kick of its buffers depends on the last
+                // code and must have settled while the sample-and-hold still tracks.
                 IDLE: begin
                     clear  <= 1'b0;
                     SAMPLE <= 1'b1;
-                    if (started_sync)
+                    if (started_sync) begin
+                        B     <= '0;
                         state <= RECOVER;
+                    end
                 end
 
                 // One cycle more before HOLD, so the sample-and-hold has recovered
@@ -199,14 +203,9 @@ module brevflight_ctrl (
                     state <= SETTLE;
                 end
 
-                // Second cycle of the DAC's sampling. B leaves the last code here, a cycle
-                // before SAMPLE falls, so only B9's buffer switches with SAMPLE. Every
-                // switching buffer dips VDD, and a whole code switching on that edge moved
-                // HELD by 1.2 LSB after the DAC had sampled.
-                SETTLE: begin
-                    B     <= '0;
+                // Second cycle of the DAC's sampling.
+                SETTLE:
                     state <= TRACK;
-                end
 
                 TRACK: begin
                     SAMPLE <= 1'b0;
