@@ -178,18 +178,17 @@ module brevflight_ctrl (
         end else begin
             case (state)
                 // The DAC tracks HELD with its top plate at VCM while idle, so a
-                // sampling never starts from the charge of the previous code. B keeps
-                // the last code while SAMPLE is high, because the bottom plates are then
-                // off the references. It clears as the conversion leaves IDLE, two cycles
-                // before HOLD, because the supply kick of its buffers depends on the last
-                // code and must have settled while the sample-and-hold still tracks.
+                // sampling never starts from the charge of the previous code. B clears on
+                // the edge where SAMPLE rises, before any START can open the gating. On any
+                // later edge its buffers kick the supply by an amount that depends on the
+                // last code, while the integrator or the sample-and-hold of the next shot
+                // holds its charge.
                 IDLE: begin
                     clear  <= 1'b0;
                     SAMPLE <= 1'b1;
-                    if (started_sync) begin
-                        B     <= '0;
+                    B      <= '0;
+                    if (started_sync)
                         state <= RECOVER;
-                    end
                 end
 
                 // One cycle more before HOLD, so the sample-and-hold has recovered

@@ -205,7 +205,7 @@ module tb_brevflight_ctrl;
         check(near(clr_fall - done_rise, PERIOD), "CLR falls one cycle after DONE");
         check(int_rst_fall == clr_fall, "INT_RST falls with CLR");
         check(sample_rise == clr_fall && SAMPLE === 1'b1, "SAMPLE rises with CLR falling and stays high");
-        check(B === CODE, "B kept at CODE when idle");
+        check(B === 10'd0, "B cleared when idle");
 
         idle_clock_edges = 0;
         repeat (5) @(posedge CLK);

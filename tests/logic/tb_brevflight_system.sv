@@ -172,15 +172,16 @@ module tb_brevflight_system;
         clr_fall_at = $realtime;
 
     // B ON THE SAMPLE EDGES
-    // The DAC's bottom plates leave the references one gate after SAMPLE rises but meet them
-    // one gate after B changes, so B must not change as SAMPLE rises. As SAMPLE falls only
-    // B9 may rise, from 0 to the MSB trial, because every switching buffer of B dips VDD as
-    // the DAC's sampling switches open.
+    // As SAMPLE rises B may only clear, and as SAMPLE falls only B9 may rise, from 0 to the
+    // MSB trial, because every switching buffer of B dips VDD as the DAC's sampling switches
+    // open.
     realtime    b_change_at = -1.0, sample_change_at = -1.0;
     logic [9:0] b_before = '0, b_now = '0;
 
     function automatic bit b_step_allowed();
-        return SAMPLE === 1'b0 && b_before === 10'd0 && b_now === 10'b10_0000_0000;
+        if (SAMPLE === 1'b1)
+            return b_now === 10'd0;
+        return b_before === 10'd0 && b_now === 10'b10_0000_0000;
     endfunction
 
     always @(B) begin
@@ -266,8 +267,8 @@ module tb_brevflight_system;
 
     task automatic check_idle_outputs(input string what);
         check(STARTED === 1'b0 && STOPPED === 1'b0, {"gating cleared after the shot, ", what});
-        check(B === CODE && SAMPLE === 1'b1 && HOLD === 1'b0 && INT_RST === 1'b0,
-              {"B kept at CODE, SAMPLE high, HOLD and INT_RST low while idle, ", what});
+        check(B === 10'd0 && SAMPLE === 1'b1 && HOLD === 1'b0 && INT_RST === 1'b0,
+              {"B cleared, SAMPLE high, HOLD and INT_RST low while idle, ", what});
     endtask
 
     // SHOT
