@@ -18,3 +18,5 @@ Until then the testbench prints both lost STARTs as listed misses, which it coun
 
 A START between the first START and HOLD raises no OVERRUN either, because busy starts at HOLD, and the gating ignores it, because STARTED is already set.
 The datasheet does not say whether such a START counts as one while the conversion is busy, so the testbench judges the code of that shot and the next one, but not OVERRUN.
+
+The fix was later applied in another form (the note on OVERRUN at the end of a conversion).

@@ -114,7 +114,7 @@ The whole-chip benches run with ngspice's truncation factor at 5 instead of the 
 ## Real-number model
 
 model/brevflight_model.sv models the analog path as its equations.
-The held voltage is the pedestal plus the slope times the ramp's time, plus the droop rate times the time from HOLD to the end of the DAC's sampling.
+The held voltage is the pedestal plus the slope times the ramp's time plus the curvature times its square, plus the droop rate times the time from HOLD to the end of the DAC's sampling.
 The SAR compares it, MSB first, against the DAC's bit weights, with the top plate at VCM + sampling offset + attenuation x (DAC level - held voltage) and the comparator's offset as its threshold.
 The model takes START, FE_OUT, STOP_EXT, EXT_SEL, CLK and the logic's outputs at its ports, so the RTL drives it exactly as it drives the transistors, and it flags a comparator decision that the logic reads before it is made.
 
@@ -122,13 +122,16 @@ The sign-off bench model (benches/model.py) takes the parameters from block benc
 
 | parameter | block bench |
 | --- | --- |
-| slope, pedestal | benches/model_core.sp: START and FE_OUT through schmitt and stop_mux, t2v_core with sar_dac on HELD, the logic's HOLD, SAMPLE, INT_RST and CLR order, 2 ns and 30 ns at the chain's two HOLD delays, HELD where SAMPLE has fallen by a tenth |
+| slope, curvature, pedestal | benches/model_core.sp: START and FE_OUT through schmitt and stop_mux, t2v_core with sar_dac on HELD, the logic's HOLD, SAMPLE, INT_RST and CLR order, 2 and 16 ns at the chain's usual HOLD delay and 30 ns at its earliest, HELD where SAMPLE has fallen by a tenth, a parabola through the three |
 | droop | the same run, 1 us of hold after the 30 ns shot, read as the droop bench reads it |
+| sampling offset | the same run, the top plate 19 ns after SAMPLE falls with every bit at 0, less attenuation x (VREFN - HELD), mean of the 2 and 16 ns shots |
 | comparator offset | benches/comp_block.sp, a slow ramp around VCM through 2.2 pF like the top plate |
-| bit weights, attenuation, sampling offset | benches/dac_block.sp, each bit switched in turn |
+| bit weights, attenuation | benches/dac_block.sp, each bit switched in turn |
 
 It then runs the RTL around the model in Icarus (benches/tb_model_codes.sv) on the chain's five shots and on a sweep of 6273 intervals from 2 to 30 ns, eight a code, and prints model.inl_lsb, model.dnl_lsb and model.missing_codes from the code transitions against their best-fit line.
 At tt_1p20V_27C it also runs the transistor chain and prints model.agreement_lsb, the largest difference of the five codes.
+The 16 ns shot is none of the five, so the curvature is never fitted on the intervals that the agreement compares.
+model_inl shows the bow of the held voltage through that curvature, where a straight line through the 2 and 30 ns shots had left it only the DAC's weights.
 Figures from this bench are the model's, from block parameters of the extracted core and schematic blocks.
 
 ## Logic testbenches
@@ -137,11 +140,11 @@ Two Icarus testbenches check the control logic, and tests/logic/run_logic.py com
 It prints the sum of their failures as `failures = N`, and exits with an error when a testbench does not compile, does not finish or leaves no count to read.
 tb_brevflight_ctrl drives the logic through a behavioural stand-in for the gating and the comparator.
 tb_brevflight_system joins the logic to the real-number model of the analog path, with the typical parameter set in tests/cases/ and CLK and RST_N as in the transistor benches.
-Its 153 shots cover intervals from 0.5 to 70 ns, START at 21 phases against CLK and 1, 4 and 25 ns wide, STOP on either input with a pulse on the other, STOP before START and around HOLD, no STOP, a second START while busy, and RST_N falling in a conversion.
+Its 219 shots cover intervals from 0.5 to 70 ns, START at 21 phases against CLK and 1, 4 and 25 ns wide, STOP on either input with a pulse on the other, STOP before START and around HOLD, no STOP, a second START while busy, RST_N falling in a conversion, RST_N released at 21 phases of one CLK period (one exactly on the rising edge, one with CLR's register leaving reset an edge late), each release followed by a shot, and STARTs from 19 ns before to 19.9 ns after CLR falls, with the gating letting go 0.5 ns after CLR at the pin.
 Every CODE must equal the model's own code for that shot, HOLD, SAMPLE and DONE must come on their CLK edges after the first edge that sees STARTED, and NORET and OVERRUN must follow the sequence.
 Every output must be known from the first assertion of RST_N on.
-A START in the last cycle before DONE or the cycle after it is lost without OVERRUN (the note on a START at the end of a conversion).
-These two shots are printed as listed misses and are not counted among the failures.
+Outside reset every START starts a conversion or raises OVERRUN.
+One listed miss remains, printed and not counted among the failures: a START that the gating ignores just after CLR falls counts as a shot's first START for two or three cycles, so a START in that time raises OVERRUN for the conversion that it starts (the note on OVERRUN at the end of a conversion).
 
 ## The flow of the control logic
 
@@ -156,10 +159,11 @@ The netlist holds the clock tree, the port buffers and every other cell that the
 The clock tree has no delay buffers to balance the free CLK against gclk, which cost the power bench 10 core-minutes (the note on the clock tree's delay buffers).
 The power bench simulates it as brevflight_ctrl_gates.
 
-The flow bench (`signoff sim signoff/brevflight.toml flow`) runs `python3 flow/figures.py`, which prints three figures:
+The flow bench (`signoff sim signoff/brevflight.toml flow`) runs `python3 flow/figures.py`, which prints five figures:
 
 - `setup_slack_ns`: the worst setup slack of 6_final.odb with the flow's extracted parasitics (6_final.spef), over two openroad sessions, one with the slow and one with the fast Liberty (flow/figures.tcl). It counts setup, recovery, clock-gate, latch, output and bounded input paths. The decide_open latch takes its input while it is transparent, so it always borrows, and the timer gives it a slack of exactly 0; it counts with the time that it may still borrow (its margin against its closing edge), and a latch that borrows more than it may counts with its negative slack.
 - `hold_slack_ns`: the worst hold slack over the same two sessions (hold, removal, clock-gate, latch and output hold).
+- `recovery_slack_ns` and `removal_slack_ns`: the worst recovery and removal slack over both sessions at every asynchronous pin of a register on CLK or gclk, which the synchronised reset drives. The reset synchroniser's own pins, which RST_N drives, and pins that synthesis tied are left out, and a pin without both checks stops the bench.
 - `violations`: the detailed router's violations (5_route_drc.rpt) plus the markers of the kit's DRC deck on 6_final.gds, density rules aside.
 
 It exits non-zero, with no figure, if a database, report or parasitics file is missing, the DRC report is older than the GDS, a number can't be read or an openroad session fails.
@@ -167,11 +171,11 @@ It also holds the netlist that signoff hands it for brevflight_ctrl_gates to the
 tests/test_flow_figures.py tests the report readers on hand-written reports in tests/cases/ and the timing script on a small netlist.
 
 The SDC names every input without a clock with its reason.
-STARTED and STOPPED are synchronised by two flip-flops each and RST_N is released at any phase of CLK, so each keeps a 2 ns bound from its pin and no hold check.
-START clocks the flip-flop that catches a START while the sequencer is busy; its two crossings to and from CLK keep a bound of one period.
+STARTED and STOPPED are synchronised by two flip-flops each, so each keeps a 2 ns bound from its pin and no hold check.
+RST_N reaches only the two-flop reset synchroniser on CLK and has no timing. The synchronised reset is timed like data, with recovery and removal checks at every register and latch.
+START clocks the flip-flops that catch a START which the gating ignores; their crossings to and from CLK keep a bound of one period.
 CMP is not synchronised: it is timed against CMP_CLK, which leaves the block as a forwarded clock (a generated clock on its port), with the comparator's 5 ns to decide, and so are the DAC bits B, which must reach the DAC 5 ns before CMP_CLK rises.
 gclk, the latch-based gate of CLK, takes no generated clock, so the gate's own setup and hold checks stay (the note on the clock gate's check in the flow).
-The logic has no reset synchroniser, so a release of RST_N within a register's recovery time of a gclk edge is not covered by the SDC.
 
 ## Running it
 
