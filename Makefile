@@ -1,9 +1,11 @@
 PYTHON ?= python3
-# At most four simulations at once. With eight at once on an 8-core machine every run took
-# about 1.4 times the CPU time that it takes with three, which the core-minute budget pays for.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# One simulation a core. Ten whole-chip runs at once on this 8-core machine took about 1.2
+# times the CPU time of one alone (the note on parallel sign-off runs).
+JOBS ?= $(shell nproc)
 CORNER ?= tt_1p20V_27C
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The drawn cells' own configurations run beside the whole converter's, one simulation each.
+MAIN_CONFIG := signoff/brevflight.toml
+CELL_CONFIGS := $(filter-out %.limits.toml $(MAIN_CONFIG),$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
 RTL := rtl/brevflight_ctrl.sv
@@ -79,12 +81,22 @@ plots:
 	cp build/shot/shot.png build/shot/timing.png doc/
 
 signoff: all
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CELL_CONFIGS); do \
+	    signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	signoff run -j $(JOBS) $(MAIN_CONFIG); status=$$?; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CELL_CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run -j $(JOBS) $$config || exit 1; \
-	done
-	@echo "PENDING (signoff/pending)"
-	@cat signoff/pending
+	    cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	echo "PENDING (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
 
 check: test signoff
 
