@@ -52,7 +52,7 @@ logic:
 # DRAWN CORE: THE GDS INTO build/, ITS PICTURE INTO doc/
 layout: build/layout/t2v_core.gds
 
-build/layout/t2v_core.gds: layout/t2v_core.py layout/pcells.py layout/snapshot.py
+build/layout/t2v_core.gds: layout/t2v_core.py layout/drawing.py layout/pcells.py layout/snapshot.py
 	$(PYTHON) layout/t2v_core.py
 
 # SIZING TABLES
