@@ -10,13 +10,16 @@ Rcm vcm_src inp 10
 * INN LIKE THE DAC TOP PLATE
 * INN hangs on 2.2 pF from the ramp source, as the top plate hangs on the array, so the
 * kickback charge comes back at every reset. The 16 um NMOS and 100 fF stand for the
-* bottom-plate switches and wiring, which the kickback current also sees. The 10 Mohm
-* only sets the DC level. Three decisions at fixed levels come first, then a ramp up and
-* down through the threshold.
+* bottom-plate switches and wiring, which the kickback current also sees. The 1 Mohm
+* only sets the DC level, and it conducts only while CLK is low. Left on through the
+* evaluation it would turn the kick that follows each decision into a drift of INN that
+* depends on the decisions before, which no top plate has. It is a behavioural current,
+* so that no switch charge lands on INN. Three decisions at fixed levels come first,
+* then a ramp up and down through the threshold.
 Vramp ramp 0 pwl(0 {below} 40n {below} 40.2n {above} 60n {above} 60.2n {below} 80n {below}
 + 80.2n {center - span} 100n {center - span} {100n + cycles*20n} {center + span}
 + {100n + 2*cycles*20n} {center - span})
-Rinn ramp inn 10meg
+Brest ramp inn i=1e-6*(v(ramp) - v(inn))*v(rest_gate)/v(vdd)
 XMswitch bottom vdd ramp 0 sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 Cbottom bottom 0 100f
 Cdac bottom inn 2.2p
@@ -24,6 +27,7 @@ Cdac bottom inn 2.2p
 * CLOCK, 50 MHZ
 Vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 Rclk clk_src clk 50
+Vrest rest_gate 0 pulse({vdd} 0 9n 200p 200p 12.3n 20n)
 
 Xdut inp inn clk out vdd 0 comparator
 
@@ -83,11 +87,19 @@ echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 
 * DELAY AT 125 UV BEYOND THE THRESHOLD
-* Gate leakage through the 10 Mohm lifts INN above the source at DC, so the source
-* levels are moved by that amount before the run.
-reset
-op
-let shift = v(inn) - v(ramp)
+* Gate leakage through the 1 Mohm moves INN away from the source at DC, so the source
+* levels are moved by that amount before the run. The leakage depends on the level, so
+* the shift is read a second time with the moved levels.
+let shift = 0
+foreach pass 1 2
+  let below_source = $below_level - shift
+  let above_source = $above_level - shift
+  alterparam below = $&below_source
+  alterparam above = $&above_source
+  reset
+  op
+  let shift = v(inn) - v(ramp)
+end
 let below_source = $below_level - shift
 let above_source = $above_level - shift
 alterparam below = $&below_source

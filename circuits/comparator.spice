@@ -1,33 +1,42 @@
 .subckt comparator INP INN CLK OUT VDD VSS
 
 * CLOCK
-XMclkn clk_n CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ tail, five reset gates and both dummies, about 60 fF
-XMclkp clk_n CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ tail, five reset gates and both dummies, about 60 fF
+XMclkn clk_n CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ tail, kick devices and reset gates, about 200 fF, in 0.3 ns at ss
+XMclkp clk_n CLK VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ tail, kick devices and reset gates, about 200 fF, in 0.3 ns at ss
 
 * INPUT PAIR AND TAIL
 * The tail is grounded in reset, so every decision starts from the same charge on INN
 * whatever the length of the reset before it.
-XMtail tail clk_n VDD VDD sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ weak on purpose, the pair integrates at high gm/ID and divides the latch offset
+XMtail tail clk_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ 0.5 mA, p and q reach the latch in 1.1 ns at tt and 1.5 ns at ss
 XMtail_rst tail clk_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum
-XMinp p INP tail VDD sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ Pelgrom 2.2 mV um per device, WL 4 um2 gives 1.6 mV sigma for the pair
-XMinn q INN tail VDD sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ Pelgrom 2.2 mV um per device, WL 4 um2 gives 1.6 mV sigma for the pair
+XMinp p INP tail VDD sg13_lv_pmos w=48u l=0.35u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u   $ gm/ID 9 at 250 uA, Pelgrom 2.2 mV um gives 0.76 mV sigma for the pair
+XMinn q INN tail VDD sg13_lv_pmos w=48u l=0.35u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u   $ gm/ID 9 at 250 uA, Pelgrom 2.2 mV um gives 0.76 mV sigma for the pair
+
+* INTEGRATING NODES
+* The input noise averages over the time p and q take to reach the latch, which grows with
+* their capacitance. Gate capacitance stays inverted while p and q stay below 0.6 V.
+XMcap_p VDD p VDD VDD sg13_lv_pmos w=14u l=2u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u   $ 0.35 pF, with the pair's 0.5 mA a third of the old noise
+XMcap_q VDD q VDD VDD sg13_lv_pmos w=14u l=2u ng=2 ad=2.66p as=4.76p pd=14.76u ps=29.36u   $ 0.35 pF, with the pair's 0.5 mA a third of the old noise
 
 * KICKBACK CANCELLATION
 * INN is the floating top plate. When the tail rises the input channel draws charge from
-* it, so a smaller PMOS on the falling clk_n gives that charge back. INP gets the same
-* device to keep the input capacitances equal.
-XMkick_p clk_n INP clk_n VDD sg13_lv_pmos w=2.4u l=0.5u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u   $ 0.3 of the input area, nulls the kick at the decision
-XMkick_n clk_n INN clk_n VDD sg13_lv_pmos w=2.4u l=0.5u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u   $ 0.3 of the input area, nulls the kick at the decision
+* it, so a PMOS on the falling clk_n gives that charge back. At minimum length about half
+* of its charge is overlap, which follows VDD alone, and the rest is channel, which follows
+* VDD less the threshold. The input's own kick lies between the two, so the offset stays
+* within 0.6 mV over the corners. INP gets the same device to keep the input capacitances
+* equal.
+XMkick_p clk_n INP clk_n VDD sg13_lv_pmos w=39.6u l=0.13u ng=6 ad=7.524p as=9.504p pd=41.88u ps=55.68u   $ width set by comp_block for zero offset at ss
+XMkick_n clk_n INN clk_n VDD sg13_lv_pmos w=39.6u l=0.13u ng=6 ad=7.524p as=9.504p pd=41.88u ps=55.68u   $ width set by comp_block for zero offset at ss
 
 * LATCH
-XMlatp_p op oq p VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ 1 um2, its 3.1 mV sigma is divided by the pair gain
-XMlatp_q oq op q VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ 1 um2, its 3.1 mV sigma is divided by the pair gain
-XMlatn_p op oq VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ regenerates late, 0.5 um2 is enough
-XMlatn_q oq op VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ regenerates late, 0.5 um2 is enough
+XMlatp_p op oq p VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ carries the pair current, its offset is divided by the gain on p and q
+XMlatp_q oq op q VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ carries the pair current, its offset is divided by the gain on p and q
+XMlatn_p op oq VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ regenerates in 0.5 ns at ss
+XMlatn_q oq op VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ regenerates in 0.5 ns at ss
 
 * RESET
-XMrst_p p clk_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ clears 10 fF in well under the 10 ns reset
-XMrst_q q clk_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ clears 10 fF in well under the 10 ns reset
+XMrst_p p clk_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ clears 0.4 pF to 1 mV in 3 ns of the 10 ns reset
+XMrst_q q clk_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ clears 0.4 pF to 1 mV in 3 ns of the 10 ns reset
 XMrst_op op clk_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ clears 10 fF in well under the 10 ns reset
 XMrst_oq oq clk_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ clears 10 fF in well under the 10 ns reset
 
@@ -56,10 +65,10 @@ XMbaln set_buf set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2
 XMbalp set_buf set VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ balances the load of the output buffer
 
 * WIRE LOADS, ESTIMATED
-Cw_clk_n clk_n VSS 5f
-Cw_tail tail VSS 3f
-Cw_p p VSS 2f
-Cw_q q VSS 2f
+Cw_clk_n clk_n VSS 10f
+Cw_tail tail VSS 5f
+Cw_p p VSS 5f
+Cw_q q VSS 5f
 Cw_op op VSS 2f
 Cw_oq oq VSS 2f
 Cw_op_n op_n VSS 1f
