@@ -49,11 +49,14 @@ $(GATES): $(FLOW) flow/gates_verilog.tcl flow/gates_spice.tcl flow/brevflight_ct
 logic:
 	$(PYTHON) tests/logic/run_logic.py --check
 
-# DRAWN CORE: THE GDS INTO build/, ITS PICTURE INTO doc/
-layout: build/layout/t2v_core.gds
+# DRAWN CELLS: THE GDS INTO build/, THE PICTURES INTO doc/
+layout: build/layout/t2v_core.gds build/layout/comparator.gds
 
 build/layout/t2v_core.gds: layout/t2v_core.py layout/drawing.py layout/pcells.py layout/snapshot.py
 	$(PYTHON) layout/t2v_core.py
+
+build/layout/comparator.gds: layout/comparator.py layout/drawing.py layout/pcells.py layout/snapshot.py
+	$(PYTHON) layout/comparator.py
 
 # SIZING TABLES
 sizing:

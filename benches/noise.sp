@@ -5,11 +5,19 @@ noise: rms time noise of one conversion, an estimate from .noise of each block a
 * ESTIMATES
 * ngspice has no periodic noise analysis and its devices are silent in transient, so every
 * term is an estimate from .noise at a DC state that stands for one phase of a conversion.
-* The sink is weighted by a 30 ns window, the comparator and the discriminators by a boxcar
-* as long as their integration time or output edge, and the sampled terms are read across
-* the sampling capacitor, which already holds the switch noise. kT/C is a formula, and the
-* comparator and its integration time come from a repeated input stage and one decision.
-* Flicker noise counts from 1 kHz, about 1000 shots at 1 MHz.
+* The sink is weighted by a 30 ns window, the discriminators by a boxcar as long as their
+* output edge, and the sampled terms are read across the sampling capacitor, which already
+* holds the switch noise. kT/C is a formula. Flicker noise counts from 1 kHz, about 1000
+* shots at 1 MHz.
+*
+* The comparator integrates its input pair's current on p and q until the latch takes
+* over, so the pair's input noise is averaged by a boxcar over that integration time. The
+* latch then regenerates the difference of p and q, so its PMOS pair, whose sources sit on
+* p and q, is averaged over the time to the decision and divided by the gain that p and q
+* hold when the latch takes over. The kT/C left on p and q by the reset is divided by the
+* same gain. Times and gain come from three decisions, at INN equal to VCM and 1 mV either
+* side, and the noise from repeated stages with the cell's sizes. The sum is referred to
+* HELD through the top-plate attenuation of a DAC with a comparator on it.
 
 * Every sub-bench has its own bias cell and sources, so no noise crosses from one to another.
 VDD vdd 0 {vdd}
@@ -116,6 +124,16 @@ Vcmp_clk cmp_clk_src 0 pulse(0 {vdd} 1n 200p 200p 9.8n 20n)
 Rcmp_clk cmp_clk_src cmp_clk 50
 Xcmp cmp_inp cmp_inn cmp_clk cmp_out vdd 0 comparator
 Ccmp_out cmp_out 0 10f
+Vcmp_high cmp_high_src 0 0.351
+Rcmp_high cmp_high_src cmp_inn_high 1k
+Ccmp_high cmp_inn_high 0 2.2p
+Xcmp_high cmp_inp cmp_inn_high cmp_clk cmp_out_high vdd 0 comparator
+Ccmp_out_high cmp_out_high 0 10f
+Vcmp_low cmp_low_src 0 0.349
+Rcmp_low cmp_low_src cmp_inn_low 1k
+Ccmp_low cmp_inn_low 0 2.2p
+Xcmp_low cmp_inp cmp_inn_low cmp_clk cmp_out_low vdd 0 comparator
+Ccmp_out_low cmp_out_low 0 10f
 
 * COMPARATOR INPUT STAGE, SIZES AS IN THE CELL
 * The cell has no DC state with the pair integrating, so the tail and pair are repeated here
@@ -125,13 +143,49 @@ Rpair_inp pair_inp_src pair_inp 10
 Vpair_top pair_top_src 0 0.35
 Rpair_top pair_top_src pair_inn 1G noisy=0
 Cpair_top pair_inn 0 2.2p
-XMpair_tail pair_tail 0 vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpair_tail pair_tail 0 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 ad=3.06p as=3.06p pd=18.68u ps=18.68u
 XMpair_tail_rst pair_tail 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMpair_inp pair_p pair_inp pair_tail vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMpair_inn pair_q pair_inn pair_tail vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMpair_inp pair_p pair_inp pair_tail vdd sg13_lv_pmos w=48u l=0.35u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
+XMpair_inn pair_q pair_inn pair_tail vdd sg13_lv_pmos w=48u l=0.35u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 Vpair_drain pair_drain 0 {vdd/4}
 Rpair_p pair_p pair_drain 1k noisy=0
 Rpair_q pair_q pair_drain 1k noisy=0
+
+* COMPARATOR LATCH, SIZES AS IN THE CELL
+* The latch PMOS pair as it starts to conduct: sources at VDD/2 on p and q, gates at the
+* other output, still near ground, drains on noiseless probes at VDD/8.
+Vlatch_p latch_sp_src 0 dc {vdd/2} ac 1
+Rlatch_p latch_sp_src latch_sp 10 noisy=0
+Vlatch_q latch_sq_src 0 {vdd/2}
+Rlatch_q latch_sq_src latch_sq 10 noisy=0
+XMlatch_p latch_op 0 latch_sp vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMlatch_q latch_oq 0 latch_sq vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+Vlatch_drain latch_drain 0 {vdd/8}
+Rlatch_op latch_op latch_drain 1k noisy=0
+Rlatch_oq latch_oq latch_drain 1k noisy=0
+
+* COMPARATOR INTEGRATING CAPACITANCE, FOR THE RESET KT/C
+* The gate of one integrating device alone, so the kT/C is read a little high.
+Vcap_cmp cap_cmp 0 dc 0 ac 1
+XMcap_cmp vdd cap_cmp vdd vdd sg13_lv_pmos w=18u l=2u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u
+
+* TOP-PLATE ATTENUATION
+* A DAC converting with B9 high and a comparator in reset on its top plate. The top plate
+* moves by half the attenuation for a step of VREFP, because B9 is 512 of the 1024 units.
+Vatt_refp att_refp_src 0 dc 0.855 ac 1
+Ratt_refp att_refp_src att_refp 10
+Vatt_refn att_refn_src 0 0.343
+Ratt_refn att_refn_src att_refn 10
+Vatt_vcm att_vcm_src 0 0.35
+Ratt_vcm att_vcm_src att_vcm 10
+Vatt_vin att_vin 0 0.6
+Vatt_b9 att_b9 0 {vdd}
+Xatt_dac att_vin att_refp att_refn att_vcm att_top 0
++ att_b9 0 0 0 0 0 0 0 0 0 vdd 0 sar_dac
+Xatt_cmp att_vcm att_top 0 att_out vdd 0 comparator
+Ratt_top att_top att_vcm 1G
+.nodeset v(att_top)=0.35
+.nodeset v(xatt_dac.samp)=0 v(xatt_dac.samp_n)=1.1 v(xatt_dac.conv)=1.1 v(xatt_dac.conv_n)=0
 
 * DISCRIMINATOR EDGES, 200 PS THROUGH 50 OHM
 Vedge_start edge_start_src 0 pwl(0 0 1n 0 1.2n {vdd})
@@ -192,6 +246,8 @@ ac lin 1 1Meg 1Meg
 let c_int = abs(i(vcap_int))/(2*pi*1Meg)
 let c_hold = abs(i(vcap_hold))/(2*pi*1Meg)
 let c_dac = abs(i(vcap_dac))/(2*pi*1Meg)
+let c_cmp = abs(i(vcap_cmp))/(2*pi*1Meg)
+let attenuation = 2*abs(v(att_top))
 let slope = $isink/c_int
 let c_int_pf = 1e12*c_int
 let c_hold_pf = 1e12*c_hold
@@ -200,11 +256,16 @@ let slope_mv_per_ns = 1e-6*slope
 echo "c_int_pf = $&c_int_pf"
 echo "c_hold_pf = $&c_hold_pf"
 echo "c_dac_pf = $&c_dac_pf"
+let c_cmp_ff = 1e15*c_cmp
 echo "slope_mv_per_ns = $&slope_mv_per_ns"
+echo "c_cmp_ff = $&c_cmp_ff"
+echo "attenuation = $&attenuation"
 set slope = $&slope
 set c_int = $&c_int
 set c_hold = $&c_hold
 set c_dac = $&c_dac
+set c_cmp = $&c_cmp
+set attenuation = $&attenuation
 
 * DISCRIMINATOR THRESHOLD
 let trip = -1
@@ -263,12 +324,18 @@ noise v(trip_out) vtrip_in dec 40 $low 100G
 setplot noise13
 let density = inoise_spectrum^2
 
+* COMPARATOR LATCH, REFERRED TO P AND Q
+noise v(latch_op, latch_oq) vlatch_p dec 40 $low 100G
+setplot noise15
+let density = inoise_spectrum^2
+
 * DECISION AND EDGE TIMES
 * The ramp inductors would stall the transient, so they shrink to plain wires first. The
 * decision is the second one, because the first starts from the operating point.
 alter lint_ramp 1u
 alter lhold_level 1u
 save edge_start edge_start_s edge_fe edge_fe_s xcmp.p xcmp.q xcmp.op xcmp.oq
++ xcmp_high.p xcmp_high.q xcmp_high.op xcmp_high.oq xcmp_low.p xcmp_low.q xcmp_low.op xcmp_low.oq
 tran 10p 23n
 let upper = 0.8*$vdd_level
 let lower = 0.2*$vdd_level
@@ -294,11 +361,31 @@ meas tran fe_upper when v(edge_fe_s)=upper fall=1
 meas tran fe_lower when v(edge_fe_s)=lower fall=1
 meas tran pair_on when pair_mean=pair_level rise=1 td=20n
 meas tran latch_on when latch_mean=latch_level rise=1 td=20n
+let split = $vdd_level/2
+let split_high = abs(v(xcmp_high.op) - v(xcmp_high.oq))
+let split_low = abs(v(xcmp_low.op) - v(xcmp_low.oq))
+let gain_trace = ((v(xcmp_high.p) - v(xcmp_high.q)) - (v(xcmp_low.p) - v(xcmp_low.q)))/2m
+let decide_high = -1
+let decide_low = -1
+let gain = 0
+meas tran decide_high when split_high=split rise=1 td=20n
+meas tran decide_low when split_low=split rise=1 td=20n
+if latch_on > 0
+  meas tran gain find gain_trace at=latch_on
+end
 let start_edge = start_lower - start_upper
 let fe_edge = fe_lower - fe_upper
 let integration = latch_on - pair_on
+let regeneration = decide_high - latch_on
+if decide_low < decide_high
+  let regeneration = decide_low - latch_on
+end
 if ($trip <= 0) | (start_in <= 0) | (fe_in <= 0) | (start_edge <= 0) | (fe_edge <= 0) | (pair_on <= 0) | (integration <= 0)
   echo "noise: a threshold, edge or decision time was not found"
+  quit 1
+end
+if (decide_high <= 0) | (decide_low <= 0) | (regeneration <= 0) | (gain < 1)
+  echo "noise: a comparator decision or its gain was not found"
   quit 1
 end
 meas tran start_rate find start_slew at=start_in
@@ -308,20 +395,40 @@ let fe_slew_v_per_ns = 1e-9*fe_rate
 let integration_ps = 1e12*integration
 echo "start_slew_v_per_ns = $&start_slew_v_per_ns"
 echo "fe_slew_v_per_ns = $&fe_slew_v_per_ns"
+let regeneration_ps = 1e12*regeneration
 echo "comparator_integration_ps = $&integration_ps"
+echo "comparator_regeneration_ps = $&regeneration_ps"
+echo "comparator_gain = $&gain"
 set start_rate = $&start_rate
 set fe_rate = $&fe_rate
 set start_edge = $&start_edge
 set fe_edge = $&fe_edge
 set integration = $&integration
+set regeneration = $&regeneration
+set gain = $&gain
 
-* COMPARATOR, AVERAGED OVER ITS INTEGRATION TIME
+* COMPARATOR, REFERRED TO THE INPUT, THEN TO HELD
 setplot noise11
 let f = frequency
 let weight = (f lt 1/$integration)*(sin(pi*f*$integration)/(pi*f))^2 + (f ge 1/$integration)*0.5/(pi*f)^2
 let power = integ(weight*density)
-let term = 1e12*sqrt(power[length(f) - 1])/$integration/$slope
-set comparator = $&term
+let pair_v = sqrt(power[length(f) - 1])/$integration
+set pair_v = $&pair_v
+setplot noise15
+let f = frequency
+let weight = (f lt 1/$regeneration)*(sin(pi*f*$regeneration)/(pi*f))^2 + (f ge 1/$regeneration)*0.5/(pi*f)^2
+let power = integ(weight*density)
+let latch_v = sqrt(power[length(f) - 1])/$regeneration/$gain
+let reset_v = sqrt(2*$kt/$c_cmp)/$gain
+let to_ps = 1e12/$attenuation/$slope
+let comparator_pair = $pair_v*to_ps
+let comparator_latch = latch_v*to_ps
+let comparator_reset = reset_v*to_ps
+let comparator = sqrt(comparator_pair^2 + comparator_latch^2 + comparator_reset^2)
+set comparator = $&comparator
+set comparator_pair = $&comparator_pair
+set comparator_latch = $&comparator_latch
+set comparator_reset = $&comparator_reset
 
 * EDGES, AVERAGED OVER THE OUTPUT TRANSITION
 setplot noise13
@@ -351,6 +458,9 @@ echo "noise_hold_hold_ps = $&hold_ota"
 echo "noise_ktc_hold_ps = $&ktc_hold"
 echo "noise_ktc_dac_ps = $&ktc_dac"
 echo "noise_reset_ps = $&reset"
+echo "noise_comparator_pair_ps = $comparator_pair"
+echo "noise_comparator_latch_ps = $comparator_latch"
+echo "noise_comparator_reset_ps = $comparator_reset"
 echo "noise_comparator_ps = $comparator"
 echo "noise_edges_ps = $&edges"
 echo "time_noise_ps = $&total"
