@@ -158,8 +158,8 @@ Vlatch_p latch_sp_src 0 dc {vdd/2} ac 1
 Rlatch_p latch_sp_src latch_sp 10 noisy=0
 Vlatch_q latch_sq_src 0 {vdd/2}
 Rlatch_q latch_sq_src latch_sq 10 noisy=0
-XMlatch_p latch_op 0 latch_sp vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-XMlatch_q latch_oq 0 latch_sq vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMlatch_p latch_op 0 latch_sp vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMlatch_q latch_oq 0 latch_sq vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 Vlatch_drain latch_drain 0 {vdd/8}
 Rlatch_op latch_op latch_drain 1k noisy=0
 Rlatch_oq latch_oq latch_drain 1k noisy=0

@@ -29,8 +29,8 @@ XMkick_p clk_n INP clk_n VDD sg13_lv_pmos w=43.2u l=0.13u ng=6 ad=8.208p as=10.3
 XMkick_n clk_n INN clk_n VDD sg13_lv_pmos w=43.2u l=0.13u ng=6 ad=8.208p as=10.368p pd=45.48u ps=60.48u   $ width set by comp_block for zero offset at ss
 
 * LATCH
-XMlatp_p op oq p VDD sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ wide for low noise, which the gain of 5 on p and q divides
-XMlatp_q oq op q VDD sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ wide for low noise, which the gain of 5 on p and q divides
+XMlatp_p op oq p VDD sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u   $ wide for low noise, which the gain of 5 on p and q divides
+XMlatp_q oq op q VDD sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u   $ wide for low noise, which the gain of 5 on p and q divides
 XMlatn_p op oq VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ with the PMOS, 3 ns to OUT at ss for 125 uV
 XMlatn_q oq op VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ with the PMOS, 3 ns to OUT at ss for 125 uV
 
@@ -64,16 +64,4 @@ XMoutp OUT set_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 XMbaln set_buf set VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ balances the load of the output buffer
 XMbalp set_buf set VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ balances the load of the output buffer
 
-* WIRE LOADS, ESTIMATED
-Cw_clk_n clk_n VSS 10f
-Cw_tail tail VSS 5f
-Cw_p p VSS 5f
-Cw_q q VSS 5f
-Cw_op op VSS 2f
-Cw_oq oq VSS 2f
-Cw_op_n op_n VSS 1f
-Cw_oq_n oq_n VSS 1f
-Cw_set set VSS 2f
-Cw_set_n set_n VSS 2f
-Cw_out OUT VSS 5f
 .ends comparator

@@ -8,9 +8,9 @@ from drawing import (ACTIV, CONT, KIT_KLAYOUT, METAL1, METAL2, PSD, ROOT, Drawin
 
 # DEVICE SIZES, AS IN THE COMPARATOR'S SCHEMATIC
 PAIR_HALF = dict(w=24, l=0.35, ng=4)          # each input device is two of these
-KICK = dict(w=39.6, l=0.13, ng=6)
-CAP = dict(w=14, l=2, ng=2)
-TAIL_HALF = dict(w=3, l=0.13, ng=1)           # the tail is two of these, one at each end of the row
+KICK = dict(w=43.2, l=0.13, ng=6)
+CAP = dict(w=18, l=2, ng=2)
+TAIL_HALF = dict(w=4.5, l=0.13, ng=1)           # the tail is two of these, one at each end of the row
 
 
 def input_strip(d):
@@ -30,8 +30,9 @@ def input_strip(d):
     nmos = [Mos("nmos", "p", "clk_n", "VSS", 1.0),
             Mos("nmos", "tail", "clk_n", "VSS", 0.5),
             Mos("nmos", "q", "clk_n", "VSS", 1.0)]
-    tracks = tracks_of(nmos, pmos, first=["INP", "INN"])
-    exits = {net: "left" for net in ("INP", "INN", "p", "q", "clk_n")}
+    tracks = tracks_of(nmos, pmos, first=["VSS", "INP", "VSS#2", "INN", "VSS#3"])          # inputs shielded apart
+    exits = {net: "left" for net in ("p", "q", "clk_n")}
+    exits.update({"INP": "both", "INN": "both", "VSS": "both", "VSS#2": "both", "VSS#3": "both"})     # full length, equal
     return Strip(d, nmos, pmos, tracks, exits)
 
 
@@ -41,9 +42,9 @@ def latch_strip(d):
     reset_n, reset_p = nand("op_n", "set", "set_n", "set_n_mid", wn=1.0, wp=0.5)
     nmos, pmos = gather(
         ([Mos("nmos", "clk_n", "CLK", "VSS", 4.0, ng=2)], [Mos("pmos", "clk_n", "CLK", "VDD", 8.0, ng=2)]),
-        ([Mos("nmos", "op", "oq", "VSS", 2.0), Mos("nmos", "oq", "op", "VSS", 2.0),
+        ([Mos("nmos", "op", "oq", "VSS", 4.0), Mos("nmos", "oq", "op", "VSS", 4.0),
           Mos("nmos", "op", "clk_n", "VSS", 0.5), Mos("nmos", "oq", "clk_n", "VSS", 0.5)],
-         [Mos("pmos", "op", "oq", "p", 4.0), Mos("pmos", "oq", "op", "q", 4.0)]),
+         [Mos("pmos", "op", "oq", "p", 16.0, ng=2), Mos("pmos", "oq", "op", "q", 16.0, ng=2)]),
         inverter("op", "op_n"), inverter("oq", "oq_n"),
         (set_n, set_p), (reset_n, reset_p),
         inverter("set_n", "OUT", 1.0, 2.0), inverter("set", "set_buf", 1.0, 2.0))
@@ -59,18 +60,20 @@ def guard_ring(d, x0, y0, x1, y1, width=0.6):
         d.box(ACTIV, bx0, by0, bx1, by1)
         d.box(PSD, bx0 - 0.03, by0 - 0.03, bx1 + 0.03, by1 + 0.03)
         d.box(METAL1, bx0, by0, bx1, by1)
+        # the sides leave the corners to the top and bottom, so no two contacts overlap
         horizontal = bx1 - bx0 > by1 - by0
-        length = (bx1 - bx0) if horizontal else (by1 - by0)
+        start = 0.07 if horizontal else width + 0.2
+        length = (bx1 - bx0) if horizontal else (by1 - by0 - 2 * (width + 0.2) + 0.14)
         count = int((length - 0.14 - 0.16) / 0.36) + 1
         for index in range(count):
-            offset = 0.07 + index * 0.36
+            offset = start + index * 0.36
             if horizontal:
                 d.box(CONT, bx0 + offset, by0 + width / 2 - 0.08, bx0 + offset + 0.16, by0 + width / 2 + 0.08)
             else:
                 d.box(CONT, bx0 + width / 2 - 0.08, by0 + offset, bx0 + width / 2 + 0.08, by0 + offset + 0.16)
 
 
-PORTS = ["INP", "INN", "CLK", "OUT"]
+PORTS = ["CLK", "OUT"]
 PROBES = ["p", "q"]
 
 
@@ -81,7 +84,7 @@ def build():
 
     # LEFT CORRIDOR: SUPPLIES ON METAL2, SIGNALS ON METAL4
     vss_x, vdd_x = (0.4, 2.4), (3.0, 5.0)
-    left = Lanes(d, 5.8, ["CLK", "OUT", "clk_n", "p", "q", "INP", "INN"])
+    left = Lanes(d, 5.8, ["CLK", "OUT", "clk_n", "p", "q"])
     x0 = snap(left.right + 1.0)
 
     # STRIPS, BOTTOM TO TOP
@@ -105,7 +108,8 @@ def build():
     # TRACKS INTO THE CORRIDOR
     for strip in strips:
         for net, side in strip.exits.items():
-            left.join(net, strip.track_y[net], strip.x)
+            if side == "left":
+                left.join(net, strip.track_y[net], strip.x)
     left.draw()
 
     # GUARD RING, TIED TO VSS BELOW THE LATCH STRIP
@@ -116,6 +120,8 @@ def build():
     # PORT AND PROBE LABELS
     for net in PORTS:
         d.label(4, left.x[net], min(left.points[net]), net)
+    for net in ("INP", "INN"):
+        d.label(3, inputs.right - 0.3, inputs.track_y[net], net)
     d.label(METAL2, sum(vss_x) / 2, 0.3, "VSS")
     d.label(METAL2, sum(vdd_x) / 2, 0.3, "VDD")
     for net in PROBES:
