@@ -8,7 +8,7 @@ from drawing import (ACTIV, CONT, KIT_KLAYOUT, METAL1, METAL2, PSD, ROOT, Drawin
 
 # DEVICE SIZES, AS IN THE COMPARATOR'S SCHEMATIC
 PAIR_HALF = dict(w=24, l=0.35, ng=4)          # each input device is two of these
-KICK = dict(w=43.2, l=0.13, ng=6)
+KICK = dict(w=37.8, l=0.13, ng=6)
 CAP = dict(w=18, l=2, ng=2)
 TAIL_HALF = dict(w=4.5, l=0.13, ng=1)           # the tail is two of these, one at each end of the row
 
@@ -38,8 +38,8 @@ def input_strip(d):
 
 def latch_strip(d):
     """Clock inverter, latch, its output inverters, the SR latch and the output buffer."""
-    set_n, set_p = nand("oq_n", "set_n", "set", "set_mid", wn=1.0, wp=0.5)
-    reset_n, reset_p = nand("op_n", "set", "set_n", "set_n_mid", wn=1.0, wp=0.5)
+    set_n, set_p = nand("oq_n", "set_n", "set", "set_mid", wn=1.0, wp=2.0)
+    reset_n, reset_p = nand("op_n", "set", "set_n", "set_n_mid", wn=1.0, wp=2.0)
     nmos, pmos = gather(
         ([Mos("nmos", "clk_n", "CLK", "VSS", 4.0, ng=2)], [Mos("pmos", "clk_n", "CLK", "VDD", 8.0, ng=2)]),
         ([Mos("nmos", "op", "oq", "VSS", 4.0), Mos("nmos", "oq", "op", "VSS", 4.0),

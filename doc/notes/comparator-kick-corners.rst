@@ -7,7 +7,7 @@ The channel charge of the kick device follows VDD less the threshold, which move
 
 A MIM capacitor on clk_n, whose charge follows VDD alone, took about a third of the charge and brought the spread to 0.4 mV, but ngspice stopped with a time step too small at node inp in two of three runs at ss, with the capacitor's plate on either side.
 A kick device of minimum length gives nearly the same mix by itself, because about half of its charge is gate overlap.
-At 39.6 um it read -0.34, -0.08 and +0.26 mV at tt, ss and ff. With the final tail and latch it is 43.2 um and reads +0.06, -0.04 and +0.87 mV.
+At 39.6 um it read -0.34, -0.08 and +0.26 mV at tt, ss and ff on the schematic. In the drawn cell it is 37.8 um, and the extraction reads -0.12, -0.06 and -0.61 mV.
 
 The kick devices are inverted through the reset, and their gate leakage into the top plate is about 1 nA at ff_1p26V_70C, against 0.13 nA before.
 Over the 200 ns of a conversion at ff it moves the top plate by about 90 uV, 0.18 LSB.
