@@ -16,6 +16,7 @@ CHAIN_INTERVALS_NS = (2, 5, 10, 20, 30)
 CHAIN_STARTS_NS = (300, 700, 1100, 1500, 1907)
 CORE_SHOTS_NS = (2, 16, 30)     # 16 ns is none of the chain's intervals
 OFFSET_SHOTS_NS = (2, 16)
+COMPARATOR_CODES = (128, 896)     # the codes of comp_dac
 TYPICAL = "tt_1p20V_27C"
 
 # BENCH REFERENCES
@@ -91,16 +92,33 @@ def sample_offset(core, attenuation):
     return sum(offsets[t] for t in OFFSET_SHOTS_NS) / len(OFFSET_SHOTS_NS)
 
 
+def comparator_threshold(comparator, weights):
+    """Threshold of the comparator with every bit at VREFN, and its rise to every bit at VREFP.
+
+    comp_dac reads the threshold on the DAC's top plate at two codes. It moves with the share
+    of the array on VREFP, because the decision's kick reaches the references through the
+    bottom-plate switches, so the model takes it as a line through the two.
+    """
+    shares = []
+    for code in COMPARATOR_CODES:
+        shares.append(sum(weights[bit] for bit in range(10) if code >> bit & 1) / 1024)
+    low, high = (comparator[f"threshold_{code}_mv"] / 1000 for code in COMPARATOR_CODES)
+    span = (high - low) / (shares[1] - shares[0])
+    return low - span * shares[0], span
+
+
 def parameters_from(core, dac, comparator):
     """Model parameters from the figures of the three block benches."""
     pedestal, slope, curvature = held_curve(core)
     offset = sample_offset(core, dac["attenuation"])
+    comp_offset, comp_span = comparator_threshold(comparator, [dac[f"weight{bit}"] for bit in range(10)])
     parameters = {
         "slope_v_per_ns": slope,
         "curvature_v_per_ns2": curvature,
         "pedestal_v": pedestal,
         "droop_v_per_ns": core["droop_v_per_ns"],
-        "comp_offset_v": comparator["offset_mv"] / 1000,
+        "comp_offset_v": comp_offset,
+        "comp_offset_span_v": comp_span,
         "sample_offset_v": offset,
         "attenuation": dac["attenuation"],
         "vrefp_v": VREFP_V,
@@ -118,7 +136,8 @@ def block_parameters(work, header, netlist):
                     + ["droop_v_per_ns"])
     dac = simulate("benches/dac_block.sp", work, header, netlist,
                    [f"weight{bit}" for bit in range(10)] + ["attenuation", "sample_offset_mv"])
-    comparator = simulate("benches/comp_block.sp", work, header, netlist, ["offset_mv"])
+    comparator = simulate("benches/comp_dac.sp", work, header, netlist,
+                          [f"threshold_{code}_mv" for code in COMPARATOR_CODES])
     offsets = sample_offsets(core, dac["attenuation"])
     for t in OFFSET_SHOTS_NS:
         print(f"core_sample_offset_{t}ns_mv = {1e3 * offsets[t]:.4f}")

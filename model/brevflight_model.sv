@@ -30,7 +30,8 @@ module brevflight_model (
     real curvature_v_per_ns2;  // bow of the held voltage over the interval
     real pedestal_v;           // held voltage at zero interval
     real droop_v_per_ns;       // signed drift of HELD while the hold amplifier holds
-    real comp_offset_v;        // INP - INN where the decision changes
+    real comp_offset_v;        // INP - INN where the decision changes, every bit at VREFN
+    real comp_offset_span_v;   // rise of that threshold with every bit at VREFP
     real sample_offset_v;      // top-plate step left by sampling HELD
     real attenuation;          // top-plate step over the bottom-plate step
     real weight [10];          // bit weights in units, 1023 in all
@@ -40,7 +41,7 @@ module brevflight_model (
     // One "name value" pair a line, as the model bench writes it from its block benches.
     // Each name must appear exactly once.
     function automatic int parameter_index(input string name);
-        string names [20];
+        string names [21];
         names[0] = "slope_v_per_ns";
         names[1] = "pedestal_v";
         names[2] = "droop_v_per_ns";
@@ -51,17 +52,18 @@ module brevflight_model (
         names[7] = "vrefn_v";
         names[8] = "vcm_v";
         names[9] = "curvature_v_per_ns2";
+        names[10] = "comp_offset_span_v";
         for (int k = 0; k < 10; k++)
-            names[10 + k] = $sformatf("weight%0d", k);
-        for (int i = 0; i < 20; i++)
+            names[11 + k] = $sformatf("weight%0d", k);
+        for (int i = 0; i < 21; i++)
             if (name == names[i])
                 return i;
         return -1;
     endfunction
 
     initial begin : load
-        real value [20];
-        bit [19:0] seen;
+        real value [21];
+        bit [20:0] seen;
         string path, name;
         real number;
         int handle, index;
@@ -95,8 +97,9 @@ module brevflight_model (
         vrefn_v = value[7];
         vcm_v = value[8];
         curvature_v_per_ns2 = value[9];
+        comp_offset_span_v = value[10];
         for (int k = 0; k < 10; k++)
-            weight[k] = value[10 + k];
+            weight[k] = value[11 + k];
     end
 
     // DISCRIMINATORS AND SELECT
@@ -162,7 +165,9 @@ module brevflight_model (
 
     // DAC AND COMPARATOR
     // top = VCM + sampling offset + attenuation * (DAC level - HELD). CMP keeps the bit under
-    // trial when the top plate lies below VCM by more than the comparator's offset.
+    // trial when the top plate lies below VCM by more than the comparator's threshold, which
+    // rises with the share of the array on VREFP:
+    // threshold = offset + offset span * (DAC level - VREFN) / (VREFP - VREFN).
     function automatic real dac_level(input logic [9:0] bits);
         real level = vrefn_v;
         for (int k = 0; k < 10; k++)
@@ -172,8 +177,10 @@ module brevflight_model (
     endfunction
 
     function automatic logic decision(input real held, input logic [9:0] bits);
-        real top = vcm_v + sample_offset_v + attenuation * (dac_level(bits) - held);
-        return (vcm_v - top) > comp_offset_v;
+        real level = dac_level(bits);
+        real top = vcm_v + sample_offset_v + attenuation * (level - held);
+        real threshold = comp_offset_v + comp_offset_span_v * (level - vrefn_v) / (vrefp_v - vrefn_v);
+        return (vcm_v - top) > threshold;
     endfunction
 
     function automatic int sar_search(input real held);

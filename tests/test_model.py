@@ -48,6 +48,16 @@ def test_offset_is_divided_by_the_attenuation(program, tmp_path):
     assert codes(program, tmp_path, parameters) == [46, 130, 270, 550, 830]
 
 
+# A threshold that rises by 5 LSB from every bit at VREFN to every bit at VREFP moves each code
+# by about 5 LSB times its share of full scale.
+def test_a_rising_threshold_lowers_the_upper_codes_most(program, tmp_path):
+    assert codes(program, tmp_path, with_value("comp_offset_span_v", 0.0025)) == [56, 139, 279, 557, 836]
+
+
+def test_a_falling_threshold_raises_them(program, tmp_path):
+    assert codes(program, tmp_path, with_value("comp_offset_span_v", -0.0025)) == [56, 141, 281, 563, 844]
+
+
 def test_a_heavy_msb_lowers_the_upper_half_only(program, tmp_path):
     assert codes(program, tmp_path, with_value("weight9", 516)) == [56, 140, 280, 556, 836]
 
@@ -67,6 +77,7 @@ def test_negative_curvature_lowers_them(program, tmp_path):
     BINARY + "weight9 512\n",
     BINARY.replace("attenuation 1", "attenuation one"),
     "".join(line + "\n" for line in BINARY.splitlines() if not line.startswith("curvature_v_per_ns2")),
+    "".join(line + "\n" for line in BINARY.splitlines() if not line.startswith("comp_offset_span_v")),
     BINARY + "gain 2\n",
     "",
 ])

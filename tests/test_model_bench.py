@@ -27,7 +27,9 @@ def core_figures(pedestal, slope, curvature, offsets):
 # The 30 ns shot's top plate has leaked, which the model must not take.
 CORE = core_figures(0.37, 0.015, 2e-6, {2: -0.2e-3, 16: -0.2e-3, 30: 1.9e-3})
 DAC = {**{f"weight{bit}": 2.0 ** bit for bit in range(10)}, "attenuation": ATTENUATION, "sample_offset_mv": 0.05}
-COMPARATOR = {"offset_mv": 1.5}
+# Binary weights put codes 128 and 896 at shares 0.125 and 0.875 of the array: a threshold of
+# 1.5 mV with every bit at VREFN that rises by 0.8 mV to every bit at VREFP.
+COMPARATOR = {"threshold_128_mv": 1.6, "threshold_896_mv": 2.2}
 
 
 # KNOWN CURVES
@@ -38,9 +40,30 @@ def test_pedestal_slope_and_curvature_of_a_known_curve():
     assert parameters["curvature_v_per_ns2"] == pytest.approx(2e-6, abs=1e-11)
     assert parameters["droop_v_per_ns"] == pytest.approx(-2e-7)
     assert parameters["comp_offset_v"] == pytest.approx(1.5e-3)
+    assert parameters["comp_offset_span_v"] == pytest.approx(0.8e-3)
     assert parameters["attenuation"] == ATTENUATION
     assert parameters["weight9"] == 512
-    assert len(parameters) == 20
+    assert len(parameters) == 21
+
+
+# COMPARATOR THRESHOLD ON THE DAC
+def test_a_threshold_that_falls_with_the_code():
+    parameters = parameters_from(CORE, DAC, {"threshold_128_mv": -0.2, "threshold_896_mv": -1.4})
+    assert parameters["comp_offset_v"] == pytest.approx(0.0, abs=1e-9)
+    assert parameters["comp_offset_span_v"] == pytest.approx(-1.6e-3)
+
+
+def test_the_threshold_line_follows_the_measured_weights():
+    dac = dict(DAC, weight9=520.0)
+    parameters = parameters_from(CORE, dac, COMPARATOR)
+    span = 0.6e-3 / ((520 + 256 + 128) / 1024 - 128 / 1024)
+    assert parameters["comp_offset_span_v"] == pytest.approx(span)
+    assert parameters["comp_offset_v"] == pytest.approx(1.6e-3 - span * 128 / 1024)
+
+
+def test_a_missing_threshold_fails():
+    with pytest.raises(KeyError):
+        parameters_from(CORE, DAC, {"threshold_128_mv": 1.6})
 
 
 def test_a_curve_that_bows_the_other_way():

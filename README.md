@@ -115,7 +115,7 @@ The whole-chip benches run with ngspice's truncation factor at 5 instead of the 
 
 model/brevflight_model.sv models the analog path as its equations.
 The held voltage is the pedestal plus the slope times the ramp's time plus the curvature times its square, plus the droop rate times the time from HOLD to the end of the DAC's sampling.
-The SAR compares it, MSB first, against the DAC's bit weights, with the top plate at VCM + sampling offset + attenuation x (DAC level - held voltage) and the comparator's offset as its threshold.
+The SAR compares it, MSB first, against the DAC's bit weights, with the top plate at VCM + sampling offset + attenuation x (DAC level - held voltage) and a comparator threshold that is a line in the DAC level (the note on the comparator threshold on the DAC's top plate).
 The model takes START, FE_OUT, STOP_EXT, EXT_SEL, CLK and the logic's outputs at its ports, so the RTL drives it exactly as it drives the transistors, and it flags a comparator decision that the logic reads before it is made.
 
 The sign-off bench model (benches/model.py) takes the parameters from block benches at the corner that it runs at, through the corner's models and the extracted t2v_core:
@@ -125,7 +125,7 @@ The sign-off bench model (benches/model.py) takes the parameters from block benc
 | slope, curvature, pedestal | benches/model_core.sp: START and FE_OUT through schmitt and stop_mux, t2v_core with sar_dac on HELD, the logic's HOLD, SAMPLE, INT_RST and CLR order, 2 and 16 ns at the chain's usual HOLD delay and 30 ns at its earliest, HELD where SAMPLE has fallen by a tenth, a parabola through the three |
 | droop | the same run, 1 us of hold after the 30 ns shot, read as the droop bench reads it |
 | sampling offset | the same run, the top plate 19 ns after SAMPLE falls with every bit at 0, less attenuation x (VREFN - HELD), mean of the 2 and 16 ns shots |
-| comparator offset | benches/comp_block.sp, a slow ramp around VCM through 2.2 pF like the top plate |
+| comparator threshold | benches/comp_dac.sp: sar_dac at codes 128 and 896 with the comparator clocked on its top plate, VCM stepped through the decisions, a line in the DAC level through the two thresholds |
 | bit weights, attenuation | benches/dac_block.sp, each bit switched in turn |
 
 It then runs the RTL around the model in Icarus (benches/tb_model_codes.sv) on the chain's five shots and on a sweep of 6273 intervals from 2 to 30 ns, eight a code, and prints model.inl_lsb, model.dnl_lsb and model.missing_codes from the code transitions against their best-fit line.
