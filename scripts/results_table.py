@@ -12,18 +12,26 @@ from measure.transfer import worst
 LIMITS = "signoff/brevflight.limits.toml"
 CORE_SCHEMATICS = ("circuits/t2v_core.spice", "circuits/integrator.spice", "circuits/sample_hold.spice")
 COMMAND_SOURCES = {
-    "model": "model, block benches on the extracted core",
+    "model": "model, block benches on the extracted core and comparator",
     "logic": "RTL and model",
     "flow": "routed logic",
 }
 
 
 def netlist(deck_text):
-    """Which netlist of the drawn core a deck simulates: the extracted one unless it includes a schematic of it."""
+    """Which drawn cells a deck simulates extracted: t2v_core unless it includes a schematic of it, and the comparator."""
+    lines = deck_text.splitlines()
+    comparator = ".include circuits/brevflight.spice" in deck_text or any(
+        line.startswith("X") and line.split()[-1] == "comparator" for line in lines)
     if any(f".include {path}" in deck_text for path in CORE_SCHEMATICS):
-        return "schematic"
-    if ".include circuits/brevflight.spice" in deck_text or "t2v_core" in deck_text:
+        return "schematic core, extracted comparator" if comparator else "schematic"
+    core = ".include circuits/brevflight.spice" in deck_text or "t2v_core" in deck_text
+    if core and comparator:
+        return "extracted core and comparator"
+    if core:
         return "extracted core"
+    if comparator:
+        return "extracted comparator"
     return "schematic"
 
 
@@ -56,7 +64,7 @@ def main():
 
     print(f"From `{args.command}` ({Path(args.run) / 'spec'}).")
     print("The corner is where the row has the least margin. A row with no figure was not built yet.")
-    print("The netlist column says whether the bench simulates the extracted t2v_core (every other block from its schematic) or schematics only.")
+    print("The netlist column says which drawn cells the bench simulates extracted (t2v_core and the comparator), every other block from its schematic.")
     print()
     print("| row | limit | worst | corner | netlist | signoff's verdict |")
     print("| --- | --- | --- | --- | --- | --- |")

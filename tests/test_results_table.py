@@ -54,9 +54,14 @@ def test_garbled_value_fails(tmp_path):
 
 
 @pytest.mark.parametrize("deck, expected", [
-    (".include circuits/brevflight.spice\n", "extracted core"),
+    (".include circuits/brevflight.spice\n", "extracted core and comparator"),
     ("Xcore iref start stop clr vcm int_rst hold held started stopped vdd 0 t2v_core\n", "extracted core"),
+    ("Xcore iref start stop clr vcm int_rst hold held started stopped vdd 0 t2v_core\n"
+     "Xcomparator vcm top comp_clk comp_out vdd 0 comparator\n", "extracted core and comparator"),
     (".include circuits/integrator.spice\n.include circuits/sample_hold.spice\n", "schematic"),
+    (".include circuits/integrator.spice\nXcmp inp inn clk out vdd 0 comparator\n", "schematic core, extracted comparator"),
+    ("Xdac vin vrefp vrefn vcm top sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 sar_dac\n"
+     "Xcmp vcm top clk out vdd 0 comparator\n", "extracted comparator"),
     (".include circuits/sar_dac.spice\n", "schematic"),
 ])
 def test_netlist_of_a_deck(deck, expected):
@@ -77,9 +82,9 @@ def test_every_corner_lists_each_value_and_its_source(tmp_path):
                              "--every-corner"], capture_output=True, text=True, cwd=ROOT).stdout
     lines = output.splitlines()
     start = lines.index("   * - code_max")
-    assert lines[start + 2:start + 5] == ["     - tt_1p20V_27C", "     - 843", "     - extracted core"]
+    assert lines[start + 2:start + 5] == ["     - tt_1p20V_27C", "     - 843", "     - extracted core and comparator"]
     assert lines[start + 7:start + 9] == ["     - ff_1p26V_70C", "     - 941"]
     agreement = lines.index("   * - model_agreement")
-    assert lines[agreement + 4] == "     - model, block benches on the extracted core"
+    assert lines[agreement + 4] == "     - model, block benches on the extracted core and comparator"
     flow = lines.index("   * - flow_violations")
     assert lines[flow + 2:flow + 4] == ["     - not run", "     - none"]
