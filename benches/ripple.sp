@@ -3,7 +3,7 @@ ripple: 20 ns shots under a 20 mVpp, 5 MHz square ripple on VDD, with an edge pl
 .include circuits/brevflight_ctrl_cosim.spice
 
 * SUPPLY, 1 OHM AND 1 NH, NO DECOUPLING ON THE BOARD, WITH THE PLACED RIPPLE
-* ngspice cannot restart the co-simulated logic after a reset, so the eleven shots run
+* ngspice cannot restart the co-simulated logic after a reset, so the seventeen shots run
 * in one transient, 400 ns apart. The ripple keeps its 5 MHz square form around each
 * shot and changes phase in the idle time between shots. The clean reference is the
 * first shot, 200 ns after the fixture releases IREF.
@@ -15,13 +15,13 @@ Lsupply vdd_l vdd 1n
 Vsel sel_src 0 0
 Vext ext_src 0 0
 
-.tran 1n 4660n
+.tran 1n 7060n
 .save v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.hold) v(xdut.sample) v(xdut.cmp_clk)
 
 .control
 run
-meas tran vdd_end find v(vdd) at=4655n
+meas tran vdd_end find v(vdd) at=7055n
 let half = vdd_end/2
 let codeword = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half) + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 
@@ -36,7 +36,7 @@ let shift_worst = 0
 let step_smallest = 1
 let placement_worst = 0
 let shot = 1
-foreach place start start hold hold sample sample msb msb middle middle
+foreach place start start hold hold sample sample sample_1000ps sample_1000ps sample_750ps sample_750ps sample_500ps sample_500ps msb msb middle middle
   let shot = shot + 1
   let tstart = 310n + (shot - 1) * 400n
   let polarity = 1 - 2 * (shot % 2 eq 1)
@@ -73,11 +73,17 @@ foreach place start start hold hold sample sample msb msb middle middle
   let target_start = tstart + 10n
   let target_hold = thold - 2n
   let target_sample = tsample - 2n
+  let target_sample_1000ps = tsample - 1n
+  let target_sample_750ps = tsample - 0.75n
+  let target_sample_500ps = tsample - 0.5n
   let target_msb = tmsb
   let target_middle = tmiddle
   let placed_start = tstart + 10n
   let placed_hold = tstart + 98.4n
   let placed_sample = tstart + 138.4n
+  let placed_sample_1000ps = tstart + 139.4n
+  let placed_sample_750ps = tstart + 139.65n
+  let placed_sample_500ps = tstart + 139.9n
   let placed_msb = tstart + 150.4n
   let placed_middle = tstart + 230.4n
   let tedge = placed_{$place}

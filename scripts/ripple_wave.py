@@ -15,10 +15,15 @@ WINDOW_BEFORE = 50e-9        # each shot owns START - 50 ns to START + 350 ns
 # HOLD rises five CLK periods and 0.4 ns of logic and buffer delay after START, SAMPLE
 # falls two periods later and the first comparator clock half a period after that. The
 # bench measures the real times in every shot and prints how far each placed edge lies.
+# The three edges in the last ns of the DAC's sampling reach the held voltage before the
+# hold amplifier has pulled it back.
 PLACES = (
     ("start", 10e-9),
     ("hold", 98.4e-9),
     ("sample", 138.4e-9),
+    ("sample_1000ps", 139.4e-9),
+    ("sample_750ps", 139.65e-9),
+    ("sample_500ps", 139.9e-9),
     ("msb", 150.4e-9),
     ("middle", 230.4e-9),
 )

@@ -27,7 +27,7 @@ def test_placed_edges_have_their_polarity():
     points = ripple_wave.wave()
     assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
     placed = [shot for shot in ripple_wave.shots() if shot[2] is not None]
-    assert len(placed) == 10
+    assert len(placed) == 16
     for start, _, offset, polarity in placed:
         edge = start + offset
         before = level_at(points, edge - 1e-9)
