@@ -1,20 +1,21 @@
 comp_dac: comparator threshold on the DAC's top plate at two codes
 
-.param vin_level = 0.407 vcm_from = 0.3485 vcm_to = 0.353
+.param vin_level = 0.407 shift_from = 8m shift_to = -3m
 .param bit9 = 0 bit8 = 0 bit7 = 1 bit6 = 0 bit5 = 0 bit4 = 0 bit3 = 0 bit2 = 0 bit1 = 0 bit0 = 0
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
-Vrefp vrefp_src 0 0.855
-Rrefp vrefp_src vrefp 10
-Vrefn vrefn_src 0 0.343
-Rrefn vrefn_src vrefn 10
-
-* VCM RAMP THROUGH THE THRESHOLD
-* The DAC samples VIN at the DAC level of its code, so the top plate rests near VCM, and ten
-* decisions follow with VCM, the comparator's other input, stepping through them.
-Vcm vcm_src 0 pwl(0 0.35 105n 0.35 109.7n {vcm_from} 289.7n {vcm_to})
+Vcm vcm_src 0 0.35
 Rcm vcm_src vcm 10
+
+* REFERENCE RAMP THROUGH THE THRESHOLD
+* The DAC samples VIN at the DAC level of its code, so the top plate rests near the reference
+* plate, and ten decisions follow. Both references move together through them, which moves
+* the top plate by the attenuation times the shift while the reference plate floats.
+Vrefp vrefp_src 0 pwl(0 0.855 105n 0.855 109.7n {0.855 + shift_from} 289.7n {0.855 + shift_to})
+Rrefp vrefp_src vrefp 10
+Vrefn vrefn_src 0 pwl(0 0.343 105n 0.343 109.7n {0.343 + shift_from} 289.7n {0.343 + shift_to})
+Rrefn vrefn_src vrefn 10
 Vin vin_src 0 {vin_level}
 Rin vin_src vin 50
 
@@ -41,13 +42,13 @@ Vb1 b1_src 0 pwl(0 0 100n 0 100.2n {bit1*vdd})
 Rb1 b1_src b1 50
 Vb0 b0_src 0 pwl(0 0 100n 0 100.2n {bit0*vdd})
 Rb0 b0_src b0 50
-Xdac vin vrefp vrefn vcm top sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 sar_dac
+Xdac vin vrefp vrefn vcm top ref sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 sar_dac
 
 * COMPARATOR, CLOCKED AS IN THE CONVERTER
 Vclk clk_src 0 pulse(0 {vdd} 110n 200p 200p 9.8n 20n)
 Rclk clk_src clk_in 50
 Xclkbuf clk clk_in vdd 0 sg13g2_buf_2
-Xcmp vcm top clk out vdd 0 comparator
+Xcmp ref top clk out vdd 0 comparator
 
 * NEXT STAGE
 Xflop q q_n clk_ff out rst_n vdd 0 sg13g2_dfrbp_1
@@ -59,7 +60,7 @@ Cw_out out 0 10f
 let found = 0
 
 * TWO CODES, A COARSE RAMP UP (1), THEN FINE RAMPS UP (2) AND DOWN (3)
-* Each ramp reads VCM - TOP half way between the decisions before and after the one change,
+* Each ramp reads REF - TOP half way between the decisions before and after the one change,
 * and fails unless the decision changes exactly once. The threshold depends on the decisions
 * before it by up to 0.5 mV, so it is the mean of the fine ramps up and down, which approach
 * it from either side as the SAR's last decisions do.
@@ -74,32 +75,33 @@ foreach code 128 896
     alterparam vin_level = 0.791
   end
   let sum = 0
-  set first_level = 0.3485
-  set last_level = 0.353
+  set first_level = 8m
+  set last_level = -3m
   foreach pass 1 2 3
-    alterparam vcm_from = $first_level
-    alterparam vcm_to = $last_level
+    alterparam shift_from = $first_level
+    alterparam shift_to = $last_level
     reset
-    save v(out) v(vcm) v(top) v(vdd)
+    save v(out) v(ref) v(top) v(vrefn) v(vdd)
     tran 1n 300n
     let half = v(vdd)[0]/2
-    let gap = v(vcm) - v(top)
+    let gap = v(ref) - v(top)
+    let shift = v(vrefn) - 0.343
     let before_gap = 0
     let after_gap = 0
-    let before_vcm = 0
-    let after_vcm = 0
+    let before_shift = 0
+    let after_shift = 0
     let changes = 0
     let start_decision = -1
     let previous_decision = 0
     let previous_gap = 0
-    let previous_vcm = 0
+    let previous_shift = 0
     let k = 0
     while k < 10
       let edge = 110n + k*20n
       let before = edge - 0.3n
       let after = edge + 8n
       meas tran gap_k find gap at=$&before
-      meas tran vcm_k find v(vcm) at=$&before
+      meas tran shift_k find shift at=$&before
       meas tran out_k find v(out) at=$&after
       let decision = out_k gt half
       if start_decision < 0
@@ -109,13 +111,13 @@ foreach code 128 896
           let changes = changes + 1
           let before_gap = previous_gap
           let after_gap = gap_k
-          let before_vcm = previous_vcm
-          let after_vcm = vcm_k
+          let before_shift = previous_shift
+          let after_shift = shift_k
         end
       end
       let previous_decision = decision
       let previous_gap = gap_k
-      let previous_vcm = vcm_k
+      let previous_shift = shift_k
       let k = k + 1
     end
     let expected_start = 0
@@ -126,18 +128,18 @@ foreach code 128 896
       echo "comp_dac: ramp $pass of 3 at code $code did not cross the threshold once"
       quit 1
     end
-    let crossing = (before_vcm + after_vcm)/2
+    let crossing = (before_shift + after_shift)/2
     if $pass ne 1
       let sum = sum + (before_gap + after_gap)/2
     end
-    let low_level = crossing - 0.5m
-    let high_level = crossing + 0.5m
+    let low_level = crossing - 0.7m
+    let high_level = crossing + 0.7m
     if $pass eq 1
-      set first_level = $&low_level
-      set last_level = $&high_level
-    else
       set first_level = $&high_level
       set last_level = $&low_level
+    else
+      set first_level = $&low_level
+      set last_level = $&high_level
     end
   end
   let threshold_mv = 1e3*sum/2

@@ -4,6 +4,8 @@ core_block: a 10 ns interval through t2v_core with the DAC's 2.3 pF on HELD, hel
 
 * SUPPLY AND REFERENCES
 .include benches/supply.spice
+.include circuits/supply_filter.spice
+Xfilter vdd vdda 0 supply_filter
 Vvcm vcm_src 0 pwl(0 0 10n 0.35)
 Rvcm vcm_src vcm 10
 Vvrefp vrefp_src 0 pwl(0 0 10n 0.855)
@@ -26,7 +28,7 @@ Vhold hold_src 0 pwl(0 0 {start_at + 70n} 0 {start_at + 70.2n} {vdd})
 Rhold hold_src hold 50
 
 * CORE WITH THE DAC'S INPUT CAPACITANCE ON HELD AND GATE LOADS ON ITS FLAGS
-Xcore iref start stop clr vcm vrefp int_rst hold held started stopped vdd 0 t2v_core
+Xcore iref start stop clr vcm vrefp int_rst hold held started stopped vdda vdd 0 t2v_core
 XCdac held 0 cap_cmim w=39.16u l=39.16u
 Xbuf_started started started_l vdd 0 sg13g2_buf_1
 Xbuf_stopped stopped stopped_l vdd 0 sg13g2_buf_1

@@ -74,16 +74,16 @@ Rb2 b2_src b2 50
 Rb1 b1_src b1 50
 Rb0 b0_src b0 50
 
-Xdac vin vrefp vrefn vcm top sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 sar_dac
+Xdac vin vrefp vrefn vcm top ref sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 sar_dac
 
 * NEXT STAGE, HELD IN RESET
 Vclk clk_src 0 0
 Rclk clk_src clk 50
-Xcmp vcm top clk out vdd 0 comparator
+Xcmp ref top clk out vdd 0 comparator
 Cw_out out 0 10f
 
 .control
-save v(top) v(vin) v(vrefp) v(vrefn) v(vcm) v(xdac.bot9)
+save v(top) v(ref) v(vin) v(vrefp) v(vrefn) v(xdac.bot9)
 tran 1n 890n
 
 * STEP OF EVERY BIT
@@ -116,13 +116,13 @@ end
 meas tran vin_held find v(vin) at=59n
 meas tran refp find v(vrefp) at=79.8n
 meas tran refn find v(vrefn) at=79.8n
-meas tran common find v(vcm) at=79.8n
+meas tran reference find v(ref) at=79.8n
 foreach bit 9 8 7 6 5 4 3 2 1 0
   let weight = 1023*step$bit/step_sum
   echo "weight$bit = $&weight"
 end
 let attenuation = step_sum/((refp - refn)*1023/1024)
-let sample_offset_mv = 1e3*(top_zero - common - attenuation*(refn - vin_held))
+let sample_offset_mv = 1e3*(top_zero - reference - attenuation*(refn - vin_held))
 echo "attenuation = $&attenuation"
 echo "sample_offset_mv = $&sample_offset_mv"
 echo "settle_lsb = $&settle_lsb"

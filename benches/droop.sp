@@ -4,6 +4,7 @@ droop: the held voltage of a shot through the core over 1 us of hold, with sar_d
 
 * SUPPLY AND REFERENCES
 .include benches/supply.spice
+Xfilter vdd vdda 0 supply_filter
 Vvcm vcm_src 0 pwl(0 0 10n 0.35)
 Rvcm vcm_src vcm 10
 Vvrefp vrefp_src 0 pwl(0 0 10n 0.855)
@@ -34,11 +35,11 @@ Vbits bits_src 0 0
 Rbits bits_src bits 50
 
 * CORE WITH THE DAC ON HELD
-Xcore iref start stop clr vcm vrefp int_rst hold held started stopped vdd 0 t2v_core
+Xcore iref start stop clr vcm vrefp int_rst hold held started stopped vdda vdd 0 t2v_core
 Xbuf_started started started_l vdd 0 sg13g2_buf_1
 Xbuf_stopped stopped stopped_l vdd 0 sg13g2_buf_1
-Xdac held vrefp vrefn vcm top sample bits bits bits bits bits bits bits bits bits bits vdd 0 sar_dac
-Xcomparator vcm top comp_clk comp_out vdd 0 comparator
+Xdac held vrefp vrefn vcm top ref sample bits bits bits bits bits bits bits bits bits bits vdd 0 sar_dac
+Xcomparator ref top comp_clk comp_out vdd 0 comparator
 Vcomp_clk comp_clk 0 0
 
 .control

@@ -76,7 +76,7 @@ def held_curve(core):
 
 
 def sample_offsets(core, attenuation):
-    """Top plate after sampling, every bit at 0, less the ideal share of HELD against VREFN, for each core shot."""
+    """Top plate less the reference plate after sampling, every bit at 0, less the ideal share of HELD against VREFN, for each core shot."""
     return {t: core[f"top_{t}ns_v"] - attenuation * (core[f"vrefn_{t}ns_v"] - core[f"held_{t}ns_v"])
             for t in CORE_SHOTS_NS}
 
@@ -95,7 +95,7 @@ def sample_offset(core, attenuation):
 def comparator_threshold(comparator, weights):
     """Threshold of the comparator with every bit at VREFN, and its rise to every bit at VREFP.
 
-    comp_dac reads the threshold on the DAC's top plate at two codes. It moves with the share
+    comp_dac reads the threshold between the DAC's reference and top plates at two codes. It moves with the share
     of the array on VREFP, because the decision's kick reaches the references through the
     bottom-plate switches, so the model takes it as a line through the two.
     """

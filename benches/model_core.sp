@@ -6,6 +6,7 @@ model_core: held voltage of three shots through the discriminators and the core,
 * SUPPLY AND REFERENCES
 .include benches/supply.spice
 Xdecap vdd 0 decap
+Xfilter vdd vdda 0 supply_filter
 Vvcm vcm_src 0 pwl(0 0 10n 0.35)
 Rvcm vcm_src vcm 10
 Vvrefp vrefp_src 0 pwl(0 0 10n 0.855)
@@ -57,15 +58,15 @@ Xschmitt_fe fe_out fe_s vdd 0 schmitt
 Xschmitt_ext 0 ext_s vdd 0 schmitt
 Xmux_start start_s 0 0 start_g vdd 0 stop_mux
 Xmux_stop fe_s ext_s sel stop_g vdd 0 stop_mux
-Xcore iref start_g stop_g clr vcm vrefp int_rst hold held started stopped vdd 0 t2v_core
+Xcore iref start_g stop_g clr vcm vrefp int_rst hold held started stopped vdda vdd 0 t2v_core
 Xbuf_started started started_l vdd 0 sg13g2_buf_1
 Xbuf_stopped stopped stopped_l vdd 0 sg13g2_buf_1
-Xdac held vrefp vrefn vcm top sample bits bits bits bits bits bits bits bits bits bits vdd 0 sar_dac
-Xcomparator vcm top comp_clk comp_out vdd 0 comparator
+Xdac held vrefp vrefn vcm top ref sample bits bits bits bits bits bits bits bits bits bits vdd 0 sar_dac
+Xcomparator ref top comp_clk comp_out vdd 0 comparator
 Vcomp_clk comp_clk 0 0
 
 .control
-save held sample top vcm vrefn vdd
+save held sample top ref vrefn vdd
 let measured = 0
 
 * 2 AND 16 NS AT THE USUAL PHASE, 30 NS AT THE EARLIEST
@@ -96,18 +97,18 @@ foreach shot 2 16 30
     let measured = measured + 1
 
 * TOP PLATE WITH EVERY BIT AT 0, JUST BEFORE INT_RST AND CLR RISE
-* Against VCM, and VREFN at the same moment, so that the bench can take away the ideal
-* charge sharing of HELD onto the top plate.
+* Against the reference plate, the comparator's other input, and VREFN at the same moment,
+* so that the bench can take away the ideal charge sharing of HELD onto the top plate.
     let t_top = t_sampled + 19n
     unlet top_level
-    unlet vcm_level
+    unlet ref_level
     unlet vrefn_level
     meas tran top_level find v(top) at=$&t_top
-    meas tran vcm_level find v(vcm) at=$&t_top
+    meas tran ref_level find v(ref) at=$&t_top
     meas tran vrefn_level find v(vrefn) at=$&t_top
-    if (vcm_level > 0.3) & (vrefn_level > 0.3)
-      let top_above_vcm = top_level - vcm_level
-      echo "top_{$shot}ns_v = $&top_above_vcm"
+    if (ref_level > 0.3) & (vrefn_level > 0.3)
+      let top_above_ref = top_level - ref_level
+      echo "top_{$shot}ns_v = $&top_above_ref"
       echo "vrefn_{$shot}ns_v = $&vrefn_level"
       let measured = measured + 1
     end

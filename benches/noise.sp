@@ -19,7 +19,8 @@ noise: rms time noise of one conversion, an estimate from .noise of each block a
 * side, and the noise from repeated stages with the cell's sizes. The sum is referred to
 * HELD through the top-plate attenuation of a DAC with a comparator on it.
 
-* Every sub-bench has its own bias cell and sources, so no noise crosses from one to another.
+* Every sub-bench has its own bias cell, supply filter and sources, so no noise crosses from
+* one to another.
 VDD vdd 0 {vdd}
 
 * SINK, READ THROUGH THE DUMP SWITCH
@@ -48,7 +49,8 @@ Csink_stopped sink_stopped 0 10f
 Iint_ref vdd int_iref 10u
 Rint_ref int_iref 0 10Meg
 Cint_ref int_iref 0 1p
-Xint_bias int_iref int_nbias int_pbias vdd 0 bias
+Xint_filter vdd int_vdda 0 supply_filter
+Xint_bias int_iref int_nbias int_pbias int_vdda 0 bias
 Vint_vcm int_vcm_src 0 dc 0.35 ac 1
 Rint_vcm int_vcm_src int_vcm 10
 Vint_started int_started_src 0 {vdd}
@@ -57,14 +59,14 @@ Vint_rst int_rst_src 0 0
 Rint_rst int_rst_src int_rst 50
 Vint_hold int_hold_src 0 0
 Rint_hold int_hold_src int_hold 50
-Xint int_sum int_vcm int_out int_rst int_started int_pbias vdd 0 integrator
+Xint int_sum int_vcm int_out int_rst int_started int_pbias int_vdda 0 integrator
 * The sink is a noiseless 20 uA here, because its own noise is the sink term.
 Iint_sink int_sum 0 20u
 Cint_sink int_sum 0 10f
 * The inductor holds OUT at mid-ramp at DC and is open above 1 Hz.
 Vint_ramp int_out int_ramp_dc 0.25
 Lint_ramp int_ramp_dc int_sum 1T
-Xint_sh int_out int_vcm int_held int_hold int_pbias vdd 0 sample_hold
+Xint_sh int_out int_vcm int_held int_hold int_pbias int_vdda 0 sample_hold
 XCint_dac int_held 0 cap_cmim w=38.3u l=38.3u
 .nodeset v(int_sum)=0.35 v(int_out)=0.6
 
@@ -72,7 +74,8 @@ XCint_dac int_held 0 cap_cmim w=38.3u l=38.3u
 Itrack_ref vdd track_iref 10u
 Rtrack_ref track_iref 0 10Meg
 Ctrack_ref track_iref 0 1p
-Xtrack_bias track_iref track_nbias track_pbias vdd 0 bias
+Xtrack_filter vdd track_vdda 0 supply_filter
+Xtrack_bias track_iref track_nbias track_pbias track_vdda 0 bias
 Vtrack_vcm track_vcm_src 0 dc 0.35 ac 1
 Rtrack_vcm track_vcm_src track_vcm 10
 Vtrack_hold track_hold_src 0 0
@@ -80,23 +83,24 @@ Rtrack_hold track_hold_src track_hold 50
 * The integrator output is counted in its own term, so it stands in as a noiseless 100 ohm.
 Vtrack_in track_in_src 0 0.6
 Rtrack_in track_in_src track_in 100 noisy=0
-Xtrack_amp track_vcm track_top track_out track_pbias vdd 0 ota
-Xtrack_switches track_in track_top track_out track_hold vdd 0 sample_hold_switches
+Xtrack_amp track_vcm track_top track_out track_pbias track_vdda 0 ota
+Xtrack_switches track_in track_top track_out track_hold track_vdda 0 sample_hold_switches
 XCtrack_dac track_out 0 cap_cmim w=38.3u l=38.3u
 
 * SAMPLE-AND-HOLD IN HOLD, DRIVING THE DAC
 Ihold_ref vdd hold_iref 10u
 Rhold_ref hold_iref 0 10Meg
 Chold_ref hold_iref 0 1p
-Xhold_bias hold_iref hold_nbias hold_pbias vdd 0 bias
+Xhold_filter vdd hold_vdda 0 supply_filter
+Xhold_bias hold_iref hold_nbias hold_pbias hold_vdda 0 bias
 Vhold_vcm hold_vcm_src 0 dc 0.35 ac 1
 Rhold_vcm hold_vcm_src hold_vcm 10
 Vhold_hold hold_hold_src 0 {vdd}
 Rhold_hold hold_hold_src hold_hold 50
 Vhold_in hold_in_src 0 0.6
 Rhold_in hold_in_src hold_in 100 noisy=0
-Xhold_amp hold_vcm hold_top hold_out hold_pbias vdd 0 ota
-Xhold_switches hold_in hold_top hold_out hold_hold vdd 0 sample_hold_switches
+Xhold_amp hold_vcm hold_top hold_out hold_pbias hold_vdda 0 ota
+Xhold_switches hold_in hold_top hold_out hold_hold hold_vdda 0 sample_hold_switches
 * The inductor sets the held level at DC and is open above 1 Hz.
 Vhold_level hold_out hold_level_dc 0.25
 Lhold_level hold_level_dc hold_top 1T
@@ -108,7 +112,7 @@ Vhold_sample hold_sample_src 0 {vdd}
 Rhold_sample hold_sample_src hold_sample 50
 Vhold_bits hold_bits_src 0 0
 Rhold_bits hold_bits_src hold_bits 50
-Xhold_dac hold_out hold_refp hold_refn hold_vcm hold_dactop hold_sample
+Xhold_dac hold_out hold_refp hold_refn hold_vcm hold_dactop hold_dacref hold_sample
 + hold_bits hold_bits hold_bits hold_bits hold_bits hold_bits hold_bits hold_bits hold_bits hold_bits vdd 0 sar_dac
 * The operating point fails at ss_1p14V_0C without a start near the sampling state.
 .nodeset v(hold_out)=0.6 v(hold_top)=0.35 v(hold_dactop)=0.35
@@ -170,8 +174,9 @@ Vcap_cmp cap_cmp 0 dc 0 ac 1
 XMcap_cmp vdd cap_cmp vdd vdd sg13_lv_pmos w=18u l=2u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u
 
 * TOP-PLATE ATTENUATION
-* A DAC converting with B9 high and a comparator in reset on its top plate. The top plate
-* moves by half the attenuation for a step of VREFP, because B9 is 512 of the 1024 units.
+* A DAC converting with B9 high and a comparator in reset between its top and reference
+* plates. The top plate moves by half the attenuation for a step of VREFP, because B9 is
+* 512 of the 1024 units.
 Vatt_refp att_refp_src 0 dc 0.855 ac 1
 Ratt_refp att_refp_src att_refp 10
 Vatt_refn att_refn_src 0 0.343
@@ -180,11 +185,12 @@ Vatt_vcm att_vcm_src 0 0.35
 Ratt_vcm att_vcm_src att_vcm 10
 Vatt_vin att_vin 0 0.6
 Vatt_b9 att_b9 0 {vdd}
-Xatt_dac att_vin att_refp att_refn att_vcm att_top 0
+Xatt_dac att_vin att_refp att_refn att_vcm att_top att_ref 0
 + att_b9 0 0 0 0 0 0 0 0 0 vdd 0 sar_dac
-Xatt_cmp att_vcm att_top 0 att_out vdd 0 comparator
+Xatt_cmp att_ref att_top 0 att_out vdd 0 comparator
 Ratt_top att_top att_vcm 1G
-.nodeset v(att_top)=0.35
+Ratt_ref att_ref att_vcm 1G
+.nodeset v(att_top)=0.35 v(att_ref)=0.35
 .nodeset v(xatt_dac.samp)=0 v(xatt_dac.samp_n)=1.1 v(xatt_dac.conv)=1.1 v(xatt_dac.conv_n)=0
 
 * DISCRIMINATOR EDGES, 200 PS THROUGH 50 OHM
@@ -216,6 +222,8 @@ Vcap_hold cap_hold 0 dc 0 ac 1
 XCcap_hold cap_hold 0 cap_cmim w=25.8u l=25.8u
 Vcap_dac cap_dac 0 dc 0 ac 1
 XCcap_dac cap_dac 0 cap_cmim w=1.14u l=1.14u m=1025
+Vcap_ref cap_ref 0 dc 0 ac 1
+XCcap_ref cap_ref 0 cap_cmim w=38.1u l=38.1u
 
 .control
 let boltzmann = 1.380649e-23
@@ -246,6 +254,7 @@ ac lin 1 1Meg 1Meg
 let c_int = abs(i(vcap_int))/(2*pi*1Meg)
 let c_hold = abs(i(vcap_hold))/(2*pi*1Meg)
 let c_dac = abs(i(vcap_dac))/(2*pi*1Meg)
+let c_ref = abs(i(vcap_ref))/(2*pi*1Meg)
 let c_cmp = abs(i(vcap_cmp))/(2*pi*1Meg)
 let attenuation = 2*abs(v(att_top))
 let slope = $isink/c_int
@@ -264,6 +273,7 @@ set slope = $&slope
 set c_int = $&c_int
 set c_hold = $&c_hold
 set c_dac = $&c_dac
+set c_ref = $&c_ref
 set c_cmp = $&c_cmp
 set attenuation = $&attenuation
 
@@ -443,20 +453,23 @@ let edges = sqrt(start_term^2 + fe_term^2)
 
 * TERMS AND SUM
 * The readings across C_h and the DAC hold their kT/C, which is split off by formula. The
-* hold OTA counts once in track and once in hold.
+* hold OTA counts once in track and once in hold. The reference plate's kT/C sits at the
+* comparator's input and is referred to HELD through the attenuation.
 let ktc_hold = 1e12*sqrt($kt/$c_hold)/$slope
 let ktc_dac = 1e12*sqrt($kt/$c_dac)/$slope
+let ktc_ref = 1e12*sqrt($kt/$c_ref)/$attenuation/$slope
 let reset = 1e12*sqrt($kt/$c_int)/$slope
 let integrator = sqrt(max($ramp_track^2 - $track^2, 0))
 let track_ota = sqrt(max($track^2 - ktc_hold^2, 0))
 let hold_ota = sqrt(max($hold^2 - ktc_dac^2, 0))
-let total = sqrt($sink^2 + $ramp_track^2 + $hold^2 + reset^2 + $comparator^2 + edges^2)
+let total = sqrt($sink^2 + $ramp_track^2 + $hold^2 + reset^2 + ktc_ref^2 + $comparator^2 + edges^2)
 echo "noise_sink_ps = $sink"
 echo "noise_integrator_ps = $&integrator"
 echo "noise_hold_track_ps = $&track_ota"
 echo "noise_hold_hold_ps = $&hold_ota"
 echo "noise_ktc_hold_ps = $&ktc_hold"
 echo "noise_ktc_dac_ps = $&ktc_dac"
+echo "noise_ktc_ref_ps = $&ktc_ref"
 echo "noise_reset_ps = $&reset"
 echo "noise_comparator_pair_ps = $comparator_pair"
 echo "noise_comparator_latch_ps = $comparator_latch"

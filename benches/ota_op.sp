@@ -3,12 +3,14 @@ amplifier gain and saturation margin, in the integrator during the ramp and in t
 .include circuits/sample_hold.spice
 
 * SUPPLY AND REFERENCES
+* The bias and the amplifiers sit behind the supply filter, as in the chip.
 VDD vdd 0 {vdd}
 VSS vss 0 0
+Xfilter vdd vdda vss supply_filter
 IREF vdd iref 10u
 Rref iref 0 10Meg
 Cref iref 0 1p
-Xbias iref nbias pbias vdd vss bias
+Xbias iref nbias pbias vdda vss bias
 VCM vcmsrc 0 0.35
 Rcm vcmsrc vcm 10
 VREFP refpsrc 0 0.855
@@ -21,7 +23,7 @@ VSTARTED startedsrc 0 {vdd}
 Rstarted startedsrc started 50
 VINTRST intrstsrc 0 0
 Rintrst intrstsrc intrst 50
-Xint sum vcm ramp intrst started pbias vdd vss integrator
+Xint sum vcm ramp intrst started pbias vdda vss integrator
 XMsink1 tail nbias vss vss sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMsink2 tail nbias vss vss sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMsteer sum vdd tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -29,7 +31,7 @@ XMsteer sum vdd tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 * SAMPLE-AND-HOLD IN TRACK ON THE RAMP
 VTRACK tracksrc 0 0
 Rtrack tracksrc track 50
-Xtrack ramp vcm trackout track pbias vdd vss sample_hold
+Xtrack ramp vcm trackout track pbias vdda vss sample_hold
 XCtrackdac trackout vss cap_cmim w=38.3u l=38.3u
 
 * SAMPLE-AND-HOLD IN HOLD DRIVING THE DAC, WHICH TRACKS HELD
@@ -37,12 +39,12 @@ VHOLD holdsrc 0 {vdd}
 Rhold holdsrc hold 50
 VIN insrc 0 0.6
 Rin insrc in 1k
-Xhold in vcm held hold pbias vdd vss sample_hold
+Xhold in vcm held hold pbias vdda vss sample_hold
 VSAMPLE samplesrc 0 {vdd}
 Rsample samplesrc sample 50
 VBITS bitsrc 0 0
 Rbits bitsrc bits 50
-Xdac held refp refn vcm dactop sample bits bits bits bits bits bits bits bits bits bits vdd vss sar_dac
+Xdac held refp refn vcm dactop dacref sample bits bits bits bits bits bits bits bits bits bits vdd vss sar_dac
 
 * DC LEVELS
 * Each inductor closes the loop at DC only, so the source beside it sets the output level

@@ -2,12 +2,14 @@ sample-and-hold loop gain in hold driving the DAC, Tian probe at the amplifier o
 .include circuits/sample_hold.spice
 
 * SUPPLY AND REFERENCES
+* The bias and the amplifiers sit behind the supply filter, as in the chip.
 VDD vdd 0 {vdd}
 VSS vss 0 0
+Xfilter vdd vdda vss supply_filter
 IREF vdd iref 10u
 Rref iref 0 10Meg
 Cref iref 0 1p
-Xbias iref nbias pbias vdd vss bias
+Xbias iref nbias pbias vdda vss bias
 VCM vcmsrc 0 0.35
 Rcm vcmsrc vcm 10
 
@@ -18,10 +20,10 @@ VIN insrc 0 0.6
 Rin insrc in 1k
 
 * SAMPLE-AND-HOLD OPENED AT THE AMPLIFIER OUTPUT
-Xamp vcm top amp pbias vdd vss ota
+Xamp vcm top amp pbias vdda vss ota
 Vprobe amp out dc 0 ac 0
 Iprobe 0 amp dc 0 ac 0
-Xswitches in top out hold vdd vss sample_hold_switches
+Xswitches in top out hold vdda vss sample_hold_switches
 
 * DC PATH FOR THE HOLD OPERATING POINT
 * The inductor sets the held voltage at DC and is open above 1 Hz.
@@ -37,7 +39,7 @@ VSAMPLE samplesrc 0 {vdd}
 Rsample samplesrc sample 50
 VBITS bitsrc 0 0
 Rbits bitsrc bits 50
-Xdac out refp refn vcm dactop sample bits bits bits bits bits bits bits bits bits bits vdd vss sar_dac
+Xdac out refp refn vcm dactop dacref sample bits bits bits bits bits bits bits bits bits bits vdd vss sar_dac
 
 .control
 save out amp vprobe#branch

@@ -3,12 +3,14 @@ integrator loop gain during the ramp, Tian probe at the amplifier output
 .include circuits/sample_hold.spice
 
 * SUPPLY AND REFERENCES
+* The bias and the amplifiers sit behind the supply filter, as in the chip.
 VDD vdd 0 {vdd}
 VSS vss 0 0
+Xfilter vdd vdda vss supply_filter
 IREF vdd iref 10u
 Rref iref 0 10Meg
 Cref iref 0 1p
-Xbias iref nbias pbias vdd vss bias
+Xbias iref nbias pbias vdda vss bias
 VCM vcmsrc 0 0.35
 Rcm vcmsrc vcm 10
 
@@ -21,10 +23,10 @@ VHOLD holdsrc 0 0
 Rhold holdsrc hold 50
 
 * INTEGRATOR OPENED AT THE AMPLIFIER OUTPUT
-Xamp vcm sum amp pbias vdd vss ota
+Xamp vcm sum amp pbias vdda vss ota
 Vprobe amp out dc 0 ac 0
 Iprobe 0 amp dc 0 ac 0
-Xfeedback sum out intrst started vdd vss integrator_feedback
+Xfeedback sum out intrst started vdda vss integrator_feedback
 
 * 20 UA SINK ON SUM THROUGH ITS STEERING SWITCH
 XMsink1 tail nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -37,7 +39,7 @@ Vramp out rampdc dc 0.25
 Lramp rampdc sum 1T
 .nodeset v(sum)=0.35 v(out)=0.6 v(amp)=0.6
 * SAMPLE-AND-HOLD IN TRACK
-Xsh out vcm shout hold pbias vdd vss sample_hold
+Xsh out vcm shout hold pbias vdda vss sample_hold
 
 * DAC SAMPLING THE HELD VOLTAGE
 * Its 2.2 pF stands in as one capacitor, because the DAC logic has no DC solution at ss in this bench.

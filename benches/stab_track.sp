@@ -3,12 +3,14 @@ sample-and-hold loop gain in track, fed by the integrator and driving the sampli
 .include circuits/sample_hold.spice
 
 * SUPPLY AND REFERENCES
+* The bias and the amplifiers sit behind the supply filter, as in the chip.
 VDD vdd 0 {vdd}
 VSS vss 0 0
+Xfilter vdd vdda vss supply_filter
 IREF vdd iref 10u
 Rref iref 0 10Meg
 Cref iref 0 1p
-Xbias iref nbias pbias vdd vss bias
+Xbias iref nbias pbias vdda vss bias
 VCM vcmsrc 0 0.35
 Rcm vcmsrc vcm 10
 
@@ -17,7 +19,7 @@ VSTARTED startedsrc 0 {vdd}
 Rstarted startedsrc started 50
 VINTRST intrstsrc 0 0
 Rintrst intrstsrc intrst 50
-Xint sum vcm ramp intrst started pbias vdd vss integrator
+Xint sum vcm ramp intrst started pbias vdda vss integrator
 XMsink1 tail nbias vss vss sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMsink2 tail nbias vss vss sg13_lv_nmos w=6u l=6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMsteer sum vdd tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -30,10 +32,10 @@ Lramp rampdc sum 1T
 * SAMPLE-AND-HOLD IN TRACK, OPENED AT THE AMPLIFIER OUTPUT
 VHOLD holdsrc 0 0
 Rhold holdsrc hold 50
-Xamp vcm top amp pbias vdd vss ota
+Xamp vcm top amp pbias vdda vss ota
 Vprobe amp out dc 0 ac 0
 Iprobe 0 amp dc 0 ac 0
-Xswitches ramp top out hold vdd vss sample_hold_switches
+Xswitches ramp top out hold vdda vss sample_hold_switches
 
 * DAC SAMPLING THE HELD VOLTAGE, AS WHILE IDLE
 VREFP refpsrc 0 0.855
@@ -44,7 +46,7 @@ VSAMPLE samplesrc 0 {vdd}
 Rsample samplesrc sample 50
 VBITS bitsrc 0 0
 Rbits bitsrc bits 50
-Xdac out refp refn vcm dactop sample bits bits bits bits bits bits bits bits bits bits vdd vss sar_dac
+Xdac out refp refn vcm dactop dacref sample bits bits bits bits bits bits bits bits bits bits vdd vss sar_dac
 
 .control
 save out amp vprobe#branch ramp

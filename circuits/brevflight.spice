@@ -7,15 +7,16 @@ Xschmitt_ext STOP_EXT ext_s VDD VSS schmitt
 Xmux_start start_s VSS VSS start_g VDD VSS stop_mux
 Xmux_stop fe_s ext_s EXT_SEL stop_g VDD VSS stop_mux
 
-* SUPPLY DECOUPLING
+* SUPPLY DECOUPLING AND THE AMPLIFIERS' FILTERED SUPPLY
 Xdecap VDD VSS decap
+Xfilter VDD vdda VSS supply_filter
 
 * TIME TO VOLTAGE
-Xcore IREF start_g stop_g clr VCM VREFP int_rst hold held started stopped VDD VSS t2v_core
+Xcore IREF start_g stop_g clr VCM VREFP int_rst hold held started stopped vdda VDD VSS t2v_core
 
 * SAR ADC
-Xdac held VREFP VREFN VCM top sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 VDD VSS sar_dac
-Xcomparator VCM top cmp_clk cmp VDD VSS comparator
+Xdac held VREFP VREFN VCM top ref sample b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 VDD VSS sar_dac
+Xcomparator ref top cmp_clk cmp VDD VSS comparator
 
 * CONTROL LOGIC
 Xctrl CLK RST_N START started stopped cmp hold_l int_rst_l clr_l sample_l cmp_clk_l b9_l b8_l b7_l b6_l b5_l b4_l b3_l b2_l b1_l b0_l code9_l code8_l code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l done_l noret_l overrun_l VDD VSS brevflight_ctrl
@@ -55,6 +56,7 @@ Cw_start_g start_g VSS 5f
 Cw_stop_g stop_g VSS 5f
 Cw_held held VSS 20f
 Cw_top top VSS 10f
+Cw_ref ref VSS 10f
 Cw_started started VSS 10f
 Cw_stopped stopped VSS 10f
 Cw_hold hold VSS 10f

@@ -1,8 +1,16 @@
-.subckt sar_dac VIN VREFP VREFN VCM TOP SAMPLE B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VDD VSS
+.subckt sar_dac VIN VREFP VREFN VCM TOP REF SAMPLE B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VDD VSS
 
 * TOP SWITCH
 XMtop TOP top_on VCM VSS sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u   $ 185 ohm at ss, 0.43 ns on 2.3 pF
 XMtopdummy TOP top_off TOP VSS sg13_lv_nmos w=6.6u l=0.13u ng=1 ad=2.244p as=2.244p pd=13.88u ps=13.88u   $ absorbs the channel charge of Mtop, width set for zero sampling offset at tt
+
+* REFERENCE PLATE
+* The comparator's other input samples VCM on a plate as large as the array and is let go
+* with the top plate, so a supply step during the conversion, which reaches both inputs
+* through the comparator's kick devices and wells, leaves their difference alone.
+XCref REF VSS cap_cmim w=38.1u l=38.1u   $ 2.18 pF, the array's 1025 units
+XMref REF top_on VCM VSS sg13_lv_nmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u   $ as Mtop
+XMrefdummy REF top_off REF VSS sg13_lv_nmos w=6.6u l=0.13u ng=1 ad=2.244p as=2.244p pd=13.88u ps=13.88u   $ as Mtopdummy
 
 * SAMPLE TIMING
 * The bottom plates leave VIN only after the top switch has opened, and the references
@@ -10,10 +18,10 @@ XMtopdummy TOP top_off TOP VSS sg13_lv_nmos w=6.6u l=0.13u ng=1 ad=2.244p as=2.2
 * other phase, so the two never overlap.
 XMsinn sample_n SAMPLE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ input stage, light load on the kit buffer
 XMsinp sample_n SAMPLE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ input stage, light load on the kit buffer
-XMtonn top_on sample_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ drives Mtop, about 40 fF
-XMtonp top_on sample_n VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ drives Mtop, about 40 fF
-XMtoffn top_off top_on VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ drives the dummy, half the load
-XMtoffp top_off top_on VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ drives the dummy, half the load
+XMtonn top_on sample_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ drives Mtop and Mref, about 80 fF
+XMtonp top_on sample_n VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ drives Mtop and Mref, about 80 fF
+XMtoffn top_off top_on VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ drives both dummies, half the load
+XMtoffp top_off top_on VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ drives both dummies, half the load
 XMtonbn top_on_late top_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum
 XMtonbp top_on_late top_off VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ minimum
 XMnsampna samp_pre top_off VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum
@@ -146,14 +154,15 @@ Cw_bot_dummy bot_dummy VSS 3f
 
 * WIRE LOADS, ESTIMATED
 Cw_top TOP VSS 30f
+Cw_ref REF VSS 30f
 Cw_vin VIN VSS 25f
 Cw_samp samp VSS 20f
 Cw_samp_n samp_n VSS 20f
 Cw_samp_supply samp_supply VSS 10f
 Cw_conv conv VSS 10f
 Cw_conv_n conv_n VSS 10f
-Cw_top_on top_on VSS 5f
-Cw_top_off top_off VSS 3f
+Cw_top_on top_on VSS 10f
+Cw_top_off top_off VSS 6f
 .ends sar_dac
 
 .subckt sar_dac_drive B CONV CONV_N PGATE NGATE VDD VSS

@@ -148,7 +148,8 @@ def hold_strip(d):
     return Strip(d, nmos, pmos, tracks, exits)
 
 
-PORTS = ["IREF", "START", "STOP", "CLR", "VCM", "VREFP", "INT_RST", "HOLD", "HELD", "STARTED", "STOPPED", "VDD", "VSS"]
+PORTS = ["IREF", "START", "STOP", "CLR", "VCM", "VREFP", "INT_RST", "HOLD", "HELD", "STARTED", "STOPPED", "VDDA", "VDD",
+         "VSS"]
 
 
 def build():
@@ -163,8 +164,10 @@ def build():
     d.make_pcells()
 
     # LEFT CORRIDOR: SUPPLIES ON METAL2, SIGNALS ON METAL4
-    vss_x, vdd_x = (0.4, 2.4), (3.0, 5.0)
-    left = Lanes(d, 5.8, ["START", "STOP", "CLR", "STARTED", "STOPPED", "steer", "dump", "bound", "IREF",
+    # The bias, integrator and hold strips take their PMOS rows and wells from VDDA.
+    vss_x, vdd_x, vdda_x = (0.4, 2.4), (3.0, 5.0), (5.6, 7.6)
+    rail_of = {id(gating): vdd_x, id(bias): vdda_x, id(integrator): vdda_x, id(hold): vdda_x, id(bound): vdd_x}
+    left = Lanes(d, 8.4, ["START", "STOP", "CLR", "STARTED", "STOPPED", "steer", "dump", "bound", "IREF",
                           "NBIAS", "pdiode", "PBIAS", "VCM", "VREFP", "INT_RST", "i_x", "ramp", "HOLD", "HELD", "h_x"])
     x0 = snap(left.right + 1.0)
 
@@ -182,12 +185,14 @@ def build():
     # SUPPLY RAILS
     d.box(METAL2, vss_x[0], 0.0, vss_x[1], top)
     d.box(METAL2, vdd_x[0], 0.0, vdd_x[1], top)
+    d.box(METAL2, vdda_x[0], 0.0, vdda_x[1], top)
     for strip in strips:
+        rail = rail_of[id(strip)]
         d.box(METAL1, vss_x[0], strip.y, x0, strip.y + 0.6)
-        d.box(METAL1, vdd_x[0], strip.p_top + 0.3, x0, strip.p_top + 0.9)
+        d.box(METAL1, rail[0], strip.p_top + 0.3, x0, strip.p_top + 0.9)
         for column in range(4):
             d.cut(1, vss_x[0] + 0.3 + column * 0.45, strip.vss_y)
-            d.cut(1, vdd_x[0] + 0.3 + column * 0.45, strip.vdd_y)
+            d.cut(1, rail[0] + 0.3 + column * 0.45, strip.vdd_y)
         d.box(METAL1, strip.right, strip.y, right.x["VSS"] + 0.3, strip.y + 0.6)
         d.via(right.x["VSS"], strip.vss_y, 1, 4)
         right.points["VSS"].append(strip.vss_y)
@@ -224,7 +229,7 @@ def build():
     c_pbias.draw(-64.0, 1.0)
     supply(c_nbias.bottom(9.0), 9.0, vss_x)
     left.join("NBIAS", 20.0, c_nbias.top(20.0))
-    supply(c_pbias.bottom(12.0), 12.0, vdd_x)
+    supply(c_pbias.bottom(12.0), 12.0, vdda_x)
     left.join("PBIAS", 24.0, c_pbias.top(24.0))
 
     # MILLER PAIRS, RZERO BETWEEN ITS CAPACITOR AND THE CORRIDOR
@@ -268,6 +273,7 @@ def build():
             d.label(4, left.x[net], min(left.points[net]), net)
     d.label(METAL2, sum(vss_x) / 2, 0.3, "VSS")
     d.label(METAL2, sum(vdd_x) / 2, 0.3, "VDD")
+    d.label(METAL2, sum(vdda_x) / 2, 0.3, "VDDA")
     d.label(3, integrator.right - 1.0, integrator.track_y["SUM"], "sum")
     d.label(3, integrator.right - 1.0, integrator.track_y["ramp"], "ramp")
     d.label(3, bias.x + 1.0, bias.track_y["NBIAS"], "nbias")

@@ -32,7 +32,7 @@ module brevflight_model (
     real droop_v_per_ns;       // signed drift of HELD while the hold amplifier holds
     real comp_offset_v;        // INP - INN where the decision changes, every bit at VREFN
     real comp_offset_span_v;   // rise of that threshold with every bit at VREFP
-    real sample_offset_v;      // top-plate step left by sampling HELD
+    real sample_offset_v;      // top plate less the reference plate, left by sampling HELD
     real attenuation;          // top-plate step over the bottom-plate step
     real weight [10];          // bit weights in units, 1023 in all
     real vrefp_v, vrefn_v, vcm_v;
@@ -164,8 +164,9 @@ module brevflight_model (
         end
 
     // DAC AND COMPARATOR
-    // top = VCM + sampling offset + attenuation * (DAC level - HELD). CMP keeps the bit under
-    // trial when the top plate lies below VCM by more than the comparator's threshold, which
+    // top = VCM + sampling offset + attenuation * (DAC level - HELD), where VCM stands for the
+    // reference plate, which samples VCM with the array. CMP keeps the bit under trial when the
+    // top plate lies below the reference plate by more than the comparator's threshold, which
     // rises with the share of the array on VREFP:
     // threshold = offset + offset span * (DAC level - VREFN) / (VREFP - VREFN).
     function automatic real dac_level(input logic [9:0] bits);
