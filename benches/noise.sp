@@ -19,8 +19,9 @@ noise: rms time noise of one conversion, an estimate from .noise of each block a
 * side, and the noise from repeated stages with the cell's sizes. The sum is referred to
 * HELD through the top-plate attenuation of a DAC with a comparator on it.
 
-* Every sub-bench has its own bias cell, supply filter and sources, so no noise crosses from
-* one to another.
+* Every sub-bench has its own bias cell and sources, so no noise crosses from one to another.
+* The amplifiers run from VDD here, without the supply filter and its 5 mV drop, because the
+* deck with a filter in each sub-bench found no operating point at ff_1p26V_70C.
 VDD vdd 0 {vdd}
 
 * SINK, READ THROUGH THE DUMP SWITCH
@@ -49,8 +50,7 @@ Csink_stopped sink_stopped 0 10f
 Iint_ref vdd int_iref 10u
 Rint_ref int_iref 0 10Meg
 Cint_ref int_iref 0 1p
-Xint_filter vdd int_vdda 0 supply_filter
-Xint_bias int_iref int_nbias int_pbias int_vdda 0 bias
+Xint_bias int_iref int_nbias int_pbias vdd 0 bias
 Vint_vcm int_vcm_src 0 dc 0.35 ac 1
 Rint_vcm int_vcm_src int_vcm 10
 Vint_started int_started_src 0 {vdd}
@@ -59,14 +59,14 @@ Vint_rst int_rst_src 0 0
 Rint_rst int_rst_src int_rst 50
 Vint_hold int_hold_src 0 0
 Rint_hold int_hold_src int_hold 50
-Xint int_sum int_vcm int_out int_rst int_started int_pbias int_vdda 0 integrator
+Xint int_sum int_vcm int_out int_rst int_started int_pbias vdd 0 integrator
 * The sink is a noiseless 20 uA here, because its own noise is the sink term.
 Iint_sink int_sum 0 20u
 Cint_sink int_sum 0 10f
 * The inductor holds OUT at mid-ramp at DC and is open above 1 Hz.
 Vint_ramp int_out int_ramp_dc 0.25
 Lint_ramp int_ramp_dc int_sum 1T
-Xint_sh int_out int_vcm int_held int_hold int_pbias int_vdda 0 sample_hold
+Xint_sh int_out int_vcm int_held int_hold int_pbias vdd 0 sample_hold
 XCint_dac int_held 0 cap_cmim w=38.3u l=38.3u
 .nodeset v(int_sum)=0.35 v(int_out)=0.6
 
@@ -74,8 +74,7 @@ XCint_dac int_held 0 cap_cmim w=38.3u l=38.3u
 Itrack_ref vdd track_iref 10u
 Rtrack_ref track_iref 0 10Meg
 Ctrack_ref track_iref 0 1p
-Xtrack_filter vdd track_vdda 0 supply_filter
-Xtrack_bias track_iref track_nbias track_pbias track_vdda 0 bias
+Xtrack_bias track_iref track_nbias track_pbias vdd 0 bias
 Vtrack_vcm track_vcm_src 0 dc 0.35 ac 1
 Rtrack_vcm track_vcm_src track_vcm 10
 Vtrack_hold track_hold_src 0 0
@@ -83,24 +82,23 @@ Rtrack_hold track_hold_src track_hold 50
 * The integrator output is counted in its own term, so it stands in as a noiseless 100 ohm.
 Vtrack_in track_in_src 0 0.6
 Rtrack_in track_in_src track_in 100 noisy=0
-Xtrack_amp track_vcm track_top track_out track_pbias track_vdda 0 ota
-Xtrack_switches track_in track_top track_out track_hold track_vdda 0 sample_hold_switches
+Xtrack_amp track_vcm track_top track_out track_pbias vdd 0 ota
+Xtrack_switches track_in track_top track_out track_hold vdd 0 sample_hold_switches
 XCtrack_dac track_out 0 cap_cmim w=38.3u l=38.3u
 
 * SAMPLE-AND-HOLD IN HOLD, DRIVING THE DAC
 Ihold_ref vdd hold_iref 10u
 Rhold_ref hold_iref 0 10Meg
 Chold_ref hold_iref 0 1p
-Xhold_filter vdd hold_vdda 0 supply_filter
-Xhold_bias hold_iref hold_nbias hold_pbias hold_vdda 0 bias
+Xhold_bias hold_iref hold_nbias hold_pbias vdd 0 bias
 Vhold_vcm hold_vcm_src 0 dc 0.35 ac 1
 Rhold_vcm hold_vcm_src hold_vcm 10
 Vhold_hold hold_hold_src 0 {vdd}
 Rhold_hold hold_hold_src hold_hold 50
 Vhold_in hold_in_src 0 0.6
 Rhold_in hold_in_src hold_in 100 noisy=0
-Xhold_amp hold_vcm hold_top hold_out hold_pbias hold_vdda 0 ota
-Xhold_switches hold_in hold_top hold_out hold_hold hold_vdda 0 sample_hold_switches
+Xhold_amp hold_vcm hold_top hold_out hold_pbias vdd 0 ota
+Xhold_switches hold_in hold_top hold_out hold_hold vdd 0 sample_hold_switches
 * The inductor sets the held level at DC and is open above 1 Hz.
 Vhold_level hold_out hold_level_dc 0.25
 Lhold_level hold_level_dc hold_top 1T
@@ -346,7 +344,7 @@ alter lint_ramp 1u
 alter lhold_level 1u
 save edge_start edge_start_s edge_fe edge_fe_s xcmp.p xcmp.q xcmp.op xcmp.oq
 + xcmp_high.p xcmp_high.q xcmp_high.op xcmp_high.oq xcmp_low.p xcmp_low.q xcmp_low.op xcmp_low.oq
-tran 10p 23n
+tran 10p 26n
 let upper = 0.8*$vdd_level
 let lower = 0.2*$vdd_level
 let pair_level = $vdd_level/20
