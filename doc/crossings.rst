@@ -80,3 +80,32 @@ phase       late_stop_held_headroom_v    0.1496        0.1463        not run
 
 No block stopped working at a crossing corner.
 The misses above are listed here and in the design review's open findings. They are not rows of the sign-off run, whose corners are the specification's three.
+
+After the supply filter and the reference plate
+-----------------------------------------------
+
+The bias and both amplifiers then moved onto VDDA behind the supply filter, and the comparator onto the DAC's reference plate (the note on supply ripple in the last ns of the DAC's sampling).
+The figures come from ``make crossings JOBS=5`` on commit 8c3da54, with shot10, history and droop on the extracted t2v_core and comparator and the other benches on schematics (comp_block on the extracted comparator).
+
+==========  =====================  ===================  ===================  ==================  ===================  ===================
+bench       figure                 ss_1p14V_70C         ff_1p14V_70C         ff_1p26V_0C         ss_1p14V_0C_bcs      ff_1p26V_70C_wcs
+==========  =====================  ===================  ===================  ==================  ===================  ===================
+stab_int    phase_margin_deg       118.007              99.320               105.691             116.888              108.845
+stab_hold   phase_margin_deg       83.186               74.564               78.095              77.611               82.300
+droop       droop_mv               0.0659               0.3729               0.2373              0.1724               0.2404
+ota_op      dc_gain_db             57.255               57.000               63.375              60.628               60.440
+ota_op      sat_margin_mv          43.993               47.215               149.141             59.538               102.694
+comp_block  offset_mv              -0.490               -0.345               0.450               -0.060               -0.610
+comp_block  delay_fall             3.028e-09            1.862e-09            1.472e-09           3.094e-09            1.505e-09
+dac_block   dnl_carry_lsb          0.3776 (3 sigma)     0.3778 (3 sigma)     0.3775 (3 sigma)    0.3780 (3 sigma)     0.3774 (3 sigma)
+history     history_lsb            0                    0                    0                   0                    0
+shot10      code_10ns              261                  319                  320                 314                  267
+shot10      ext_delta_lsb          1                    0                    1                   2                    1
+shot10      hold_settle_lsb        0.2700               0.0882               0.1462              0.1486              0.4694
+shot10      ramp_start_spread_lsb  0.0150               0.0080               0.0080              0.0034              0.0268
+shot10      held_headroom_v        0.1498               0.1463               0.2598              0.1047              0.2870
+==========  =====================  ===================  ===================  ==================  ===================  ===================
+
+- **ota_saturation now misses at both low-supply hot corners**: 44.0 mV at ss_1p14V_70C and 47.2 mV at ff_1p14V_70C against 50 mV, where the table above read 52.0 and 54.3 mV. The tail loses the filter's drop, about 5 mV, and more with the rppd at wcs. ota_gain still misses there too, now 57.3 and 57.0 dB (DR-27). Neither is mended.
+- hold_settle reads 0.469 LSB at ff_1p26V_70C_wcs against 0.5, and HELD keeps 0.105 V below VDD in the shot without STOP at ss_1p14V_0C_bcs against 0.1 V. Both are met with little margin.
+- Every other figure stays inside its row. stab_track was not run at the crossings.

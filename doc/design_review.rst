@@ -72,7 +72,7 @@ Findings on the plan
      - The power bench with the synthesised logic is the longest run, and the whole run is up to 175 core-minutes.
      - minor
      - The logic's clock is gated outside a conversion. The ripple phases run as shots of one transient (see the changes below).
-     - the CI wall time in the README (1774 s for ``bash .ci/run`` on 8 cores) and the power bench's run time (about 13 core-minutes at tt).
+     - the README's record of the CI run at commit 8c3da54 (6417 s for ``bash .ci/run`` on two cores) and the power bench's run time there (18.3 core-minutes at tt, beside other runs).
    * - SR-1
      - The supply impedance was not defined. With 10 ohm and 1 nF of decoupling VDD moves only 3.6 mV of a 20 mV ripple edge before the sample, and a circuit that should fail the ripple row passes.
      - serious
@@ -113,7 +113,7 @@ The findings below come from that reading and from the netlists and waveforms of
      - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
      - serious
      - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff), each deck ends 20 ns after its last DONE, and the sign-off run runs at most four simulations at once. The sign-off run should stay under 150 core-minutes.
-     - the CI log and the README's record: the clean-clone CI run at commit 013861e, with the model bench, its planted fault, the logic and flow benches and the flow's netlist in the power bench, took 152.4 core-minutes in all, under the 180 that keep a 2-core machine within 120 minutes. The sign-off run's own share, 152.4 less about 3.4 for the flow's build and about 1 for the tests, is about 148, just inside the 150 aimed at here. That share is a subtraction and was not measured on its own. The run at commit 2dbf67c had taken 104.9, with at most 4 simulations at a time. The whole-chip benches set ngspice's truncation factor to 5 (the note "Time step of the whole-chip benches"). The run at commit 3785579 had taken 158.0, and the one at 1e3a3a0 94.9 before the phase bench and the track loop's bench.
+     - the CI log and the README's record: the clean-clone CI run at commit 8c3da54 on two cores took 107 minutes of wall time, inside 120, and 212.2 core-minutes, over the 150 aimed at here. The ripple bench's seventeen shots (57.5 core-minutes at three corners) and the extracted comparator in every whole-chip bench cost most of it. The whole-chip benches set ngspice's truncation factor to 5 (the note "Time step of the whole-chip benches").
    * - DR-16
      - A power bench that reads the flow's netlist finds no file in a fresh clone, because benches share no results.
      - serious
@@ -193,6 +193,65 @@ A third reading took the netlists and waveforms of the drawn core and ran shots 
 The same reading found these sound: the gain boost does not latch (cancellation 0.80 at ff_1p26V_0C, 0.88 with 3 sigma offsets on Mboost and both mirror halves), no node floats in reset, idle or between conversions, the SAMPLE and B switch orders and the S1, S2 and S3 orders are free of races, and the integrator holds its output within 0.2 mV between STOP and HOLD.
 These were read from netlists and waveforms and have no bench of their own.
 
+Findings after the specification was built
+------------------------------------------
+
+A fourth reading took the converter as signed off at commit ca672b0: the control logic and its constraints, the real-number model and its benches, the ramp bound, the sample-and-hold and the noise breakdown.
+Shots that no bench ran were simulated at the three corners and at a crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-28
+     - RST_N from a power-on reset is released at any phase of CLK. Released just before a rising edge while the clock gate is open, the registers that have left reset go from FINISH to IDLE while a CLR register still inside its recovery time stays at 1. IDLE never wrote CLR, so CLR held the gating clear, STARTED never rose and the gated clock never ran again. Split the other way, one shot read the pedestal with no flag. The SDC held RST_N to a 2 ns spread with no recovery check.
+     - serious
+     - A two-flop reset synchroniser on the free CLK (asynchronous assert, synchronous release) resets every register and the comparator clock's latch, and closes the clock gate through its input. CLR and INT_RST come from one register, reset leaves the sequencer in IDLE with CLR high, the gated clock runs while CLR is high and IDLE clears CLR on every edge (the notes "Release of RST_N against the gated clock" and "Reset of the clock-gate latch in the flow"). The flow times the synchronised reset with recovery and removal checks at both corners.
+     - the system testbench, which releases RST_N at 21 phases of one CLK period, one exactly on the rising edge and one with CLR's register forced to leave reset an edge late, each followed by a checked shot (row logic_bench), and rows flow_recovery_slack and flow_removal_slack: logic_bench 0, flow_recovery_slack 17.52 ns and flow_removal_slack 0.279 ns in the CI run at commit 8c3da54.
+   * - DR-29
+     - From the CLK edge before DONE until CLR falls a START was lost without OVERRUN, because the gating ignores it while CLR is high and its catching flip-flop was cleared at FINISH before its synchroniser had seen it. A host that fires on DONE lands there every time.
+     - serious
+     - Two flip-flops on the START pin, each cleared only by its own synchroniser: one for a second START of the running shot on the gated clock, one for a START while CLR is high or in the half cycle after it falls on the free CLK. OVERRUN clears as the next conversion leaves IDLE (the note "OVERRUN at the end of a conversion").
+     - the two former listed misses pass in the system testbench, with STARTs from 19 ns before to 19.9 ns after CLR falls. Rows late_start_earliest (history, a START 1 ns after DONE) and late_start_latest (phase, 19 ns after DONE, just before CLR falls) at every corner: 1 at every corner in the same run. One listed miss remains: a START within three cycles of one that the gating ignored just after CLR fell raises OVERRUN for the conversion it starts.
+   * - DR-30
+     - Slope and pedestal came from the 2 and 30 ns core shots, a line through two points, while the transistors' transfer bows about 0.5 LSB below it in mid-range at tt. The model read mid-range codes high and model_agreement sat at its 2 LSB limit.
+     - serious
+     - A third core shot at 16 ns, none of the five intervals that the agreement compares, and a curvature term in the held voltage (the note "Curvature of the model's held voltage").
+     - rows model_agreement and model_agreement_tt (at most 1 LSB at tt): 0 LSB in the same run, the model and the chain both reading 70, 152, 288, 562 and 837 at tt. model_inl now shows the bow: 0.45 to 0.53 LSB.
+   * - DR-31
+     - dac_block drives the DAC from an ideal source through 50 ohm, and the chain shows 1.6 to 1.9 LSB of offset where the block benches gave 0.77 LSB. The top switch's charge might split differently on the hold amplifier's output.
+     - minor
+     - The model takes its sampling offset from the core bench, with sar_dac on the real HELD. It matched dac_block's within 0.035 mV, so the source impedance was not the cause. The rest of the chain's offset lies in the comparator's threshold on the real top plate and in HELD at short intervals (the note "Sampling offset on the real HELD").
+     - row model_agreement_tt. The remaining offset is listed under the open findings.
+   * - DR-32
+     - At FINISH B fell on the edge where SAMPLE rises, and each bottom plate meets VREFN one gate before the sampling switches close, so the top plate could dip after DONE, where the over-range rows did not read.
+     - minor
+     - The over-range rows read the top plate and HELD up to DONE + 40 ns. The dip was 0.05 to 0.11 V, to 0.158 V at lowest (ff_1p26V_70C). Moving B's change off that edge put a 1 LSB history into the next shot, because the kick of B's buffers depends on the last code, so B still clears on that edge (the note "DAC bits on the edges of SAMPLE").
+     - rows overrange_top_plate and late_stop_top_plate over the longer window, and row history: the top plate no lower than -0.019 V (ss_1p14V_0C) and history 0 LSB in the same run.
+   * - DR-33
+     - The noise estimate read 38.9 ps at tt against the 40 ps stretch limit, 30.0 ps of it from the comparator, and the bench left out the top-plate attenuation and the latch.
+     - serious
+     - A StrongARM with a 48 um / 0.35 um input pair, 0.44 pF of integrating capacitance on each of p and q and a 0.65 mA tail, drawn with a common-centroid pair, shielded inputs and a guard ring (layout/comparator.py). The noise bench adds the latch, the reset of p and q and the attenuation (the notes on the comparator's noise terms, its kick over the corners and its extracted delay).
+     - rows time_noise (stretch) and time_noise_tt (at most 25 ps): time_noise 25.6 to 33.3 ps, time_noise_tt 26.9 ps, missed and pending after three recorded attempts. signoff/comparator.toml signs the drawn cell off with DRC, LVS and decision_delay at the three corners, and every whole-chip bench simulates the extracted comparator.
+   * - DR-34
+     - A clean-clone CI took 48.7 minutes against an aim of 30, with four simulations at a time on 8 cores, and the DAC fault reran the whole model bench at three corners (21.5 core-minutes).
+     - minor
+     - One simulation a core (the note "Simulations at once in the sign-off run"), the drawn cells' configurations beside the whole converter's, the DAC fault aimed at model_missing_codes at ff alone, and the power bench's idle time counted from five CLK periods (the note "Idle part of the power bench's period").
+     - the README's record of the CI run: 107 minutes and 212 core-minutes on two cores at commit 8c3da54, with the ripple bench's seventeen shots.
+   * - DR-35
+     - A ripple edge 0.5 to 1 ns before the DAC stopped sampling moved the code 5 to 6 LSB.
+     - serious
+     - Amplifiers and bias on a filtered supply, comparator against a sampled reference plate.
+     - ripple_shift with those edges: 3 LSB at every corner.
+
+The same reading found these sound: the sample-and-hold's switch order (S2 opens first, S1 a buffer later and S3 last, and S3 opens first on release, so S1's signal-dependent charge never reaches the top plate), the ramp bound never cutting a valid code short (the ramp at a full-scale STOP is about 0.79 V against a trip of 0.815 V with 3 sigma offset and the comparator's delay, and CLR clears the START flip-flop long before the integrator's reset releases BOUND), and the model's comparator arithmetic matching the DAC's (weights, attenuation and the signs of both offsets).
+These were read from netlists and decks and have no bench of their own.
+
 Changes to the plan
 -------------------
 
@@ -210,7 +269,7 @@ No limit was eased by any of them.
      - HOLD falls one cycle after SAMPLE, so the sample-and-hold settles during the conversion. CLR and INT_RST fall one cycle after DONE as before.
      - shot10 (ramp_start_spread_lsb), the logic testbench.
    * - ngspice cannot restart the co-simulated logic after a reset, so the ripple bench could not run its placed shots as separate transients in one deck.
-     - The ripple bench runs a clean shot and ten placed shots in one transient, 400 ns apart, each START on a rising CLK edge. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
+     - The ripple bench runs a clean shot and sixteen placed shots in one transient, 400 ns apart, each START on a rising CLK edge. The ripple keeps its 5 MHz square form around each shot and changes phase in the idle time. The deck checks every placed edge against the shot's own HOLD, SAMPLE and comparator clock.
      - rows ripple_shift and ripple_placement, benches/ripple_wave.spice and its generator scripts/ripple_wave.py.
    * - The power bench with two shots, 1 nH in the supply and the default tolerance ran for more than 20 core-minutes without finishing.
      - The power bench averages one 1 us period that starts with a 20 ns shot and feeds VDD through 1 ohm without the 1 nH, which changes no average. It then took 12.6 core-minutes at tt (a direct ngspice run of the deck). A relative tolerance of 1e-3 failed with a time step too small during power-up.
@@ -234,11 +293,12 @@ No limit was eased by any of them.
 Open findings
 -------------
 
-These were seen in the runs of the drawn core and are not resolved yet.
+These were seen in the runs of the drawn core and comparator and are not resolved yet.
 
-- At the low-supply hot crossing corners ss_1p14V_70C and ff_1p14V_70C the OTA's gain reads 57.7 and 57.4 dB (DR-27). Sizings of the output stage that mend it slow PBIAS at power-up and fail held_rate ("Crossing corners" and the notes on the output source).
-- The OTA's gain has little margin at the specification's corners: 60.6 dB at ff_1p26V_70C, and 60.4 to 60.9 dB over ten mismatch samples there.
-- The whole chain converts with about 1 LSB (0.5 mV) more offset than the comparator's and the top switch's block benches give the model, so model_agreement reads 2 LSB at its limit (the note "Bias start-up in the model's core bench").
-- A second START in the last CLK cycle before DONE, or in the cycle after it until CLR falls, is lost without OVERRUN (the note "START at the end of a conversion"). The logic's system testbench prints both shots as listed misses, which fail no check, so signoff/pending does not hold them.
-- The logic has no reset synchroniser. A release of RST_N just before a rising CLK edge can break a register's recovery time and leave the sequencer part reset. The SDC keeps RST_N at a 2 ns bound without a recovery check, and no simulation shows the case yet.
+- The project row time_noise_tt (at most 25 ps at tt) is missed, and stands in signoff/pending. The comparator's term is 9.9 ps, and the other terms alone sum to 24.7 ps, led by the hold amplifier in hold (13.8 ps) and the sink with its mirror (13.6 ps). The row needs those quieter too.
+- At the low-supply hot crossing corners ss_1p14V_70C and ff_1p14V_70C the OTA's gain reads 57.3 and 57.0 dB (DR-27), and since the supply filter its saturation margin 44.0 and 47.2 mV against 50. Sizings of the output stage that mend the gain slow PBIAS at power-up and fail held_rate ("Crossing corners" and the notes on the output source).
+- The OTA's gain and headroom have little margin at the specification's corners, with the supply filter's 5 mV taken off: 60.46 dB at ff_1p26V_70C and 60.58 dB with 58.5 mV of saturation margin at ss_1p14V_0C. The ten mismatch samples at ff_1p26V_70C, 60.4 to 60.9 dB before the filter, were not run again.
+- The comparator's threshold between the reference and top plates is -2.0 mV at ss_1p14V_0C, -3.0 mV at tt_1p20V_27C and -4.2 mV at ff_1p26V_70C with every bit at VREFN, and rises by 0.5 to 1.4 mV to every bit at VREFP, which the model takes as a line (comp_dac in the model bench). With its reference on VCM it had read -0.04 to 1.46 mV, because the kick devices were sized for that input on a low impedance. The offset is untrimmed, and code_min and code_max keep their margins with it. Kick devices sized again for two floating inputs would bring it back, which needs the comparator redrawn.
+- The comparator decides in 3.33 ns at ss_1p14V_0C, 1.7 ns inside the 5 ns that the logic's timing allows but over the 3 ns aimed at (the note "Decision delay of the drawn comparator").
+- A START that the gating ignores in the half cycle after CLR falls, followed within three cycles by another, makes that conversion read OVERRUN although it converted. The system testbench keeps it as a listed miss.
 - The 30 ns code on the extracted core rose by 3 to 5 LSB with the ramp bound. The likely path is the coupling of the ramp and of the bound's nodes into NBIAS, which the extraction gives as 0.8 fF and more and which the layout before the bound did not have. The fit rows are met with it, and no layout fix was tried.

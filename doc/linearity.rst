@@ -9,6 +9,56 @@ Every deck gives its first START at 300 ns, 10 ns before a rising CLK edge, and 
 Results
 -------
 
+The figures come from ``make sweep JOBS=8`` (``python3 scripts/sweep.py --jobs 8``) on commit 8c3da54, the circuits of the CI run there (bias and amplifiers on VDDA behind the supply filter, the comparator against the DAC's reference plate), extracted core and comparator.
+The deck of 10 to 17 ns at ss_1p14V_0C stopped with a time step too small at 982.8 ns, in the SAR decisions of its second shot, so ``make sweep`` exited 1 (the note "Time step of the whole-chip benches").
+Its eight codes below come from a copy of that deck with a maximum time step of 0.5 ns (``.tran 1n 3450n 0 0.5n``, run by ``signoff sim`` through a configuration that includes the project's), and the run folder rerun by ngspice directly with its own truncation factor of 1 read the same eight codes.
+Every other deck is as ``make sweep`` wrote it.
+Each cell gives the code and its distance in LSB from the line through all 29 points of its corner.
+
+========  ============================  ============================  ============================
+interval  tt_1p20V_27C code / off line  ss_1p14V_0C code / off line   ff_1p26V_70C code / off line
+========  ============================  ============================  ============================
+2 ns      70 / +0.63                    63 / +0.15                    77 / -0.18
+3 ns      97 / +0.23                    88 / +0.38                    108 / +0.31
+4 ns      124 / -0.18                   113 / +0.61                   138 / -0.20
+5 ns      152 / +0.42                   137 / -0.16                   169 / +0.29
+6 ns      179 / +0.01                   162 / +0.06                   199 / -0.23
+7 ns      206 / -0.39                   187 / +0.29                   230 / +0.26
+8 ns      234 / +0.20                   212 / +0.52                   260 / -0.25
+9 ns      261 / -0.20                   236 / -0.25                   291 / +0.24
+10 ns     289 / +0.40                   261 / -0.02                   321 / -0.27
+11 ns     316 / -0.01                   286 / +0.20                   352 / +0.21
+12 ns     343 / -0.41                   311 / +0.43                   382 / -0.30
+13 ns     371 / +0.18                   335 / -0.34                   413 / +0.19
+14 ns     398 / -0.22                   360 / -0.11                   443 / -0.32
+15 ns     425 / -0.63                   385 / +0.12                   474 / +0.17
+16 ns     453 / -0.03                   409 / -0.66                   504 / -0.34
+17 ns     480 / -0.44                   434 / -0.43                   535 / +0.14
+18 ns     508 / +0.16                   458 / -1.20                   566 / +0.63
+19 ns     535 / -0.25                   483 / -0.97                   596 / +0.12
+20 ns     562 / -0.65                   508 / -0.74                   626 / -0.39
+21 ns     590 / -0.06                   533 / -0.51                   657 / +0.10
+22 ns     617 / -0.46                   558 / -0.29                   687 / -0.42
+23 ns     645 / +0.13                   583 / -0.06                   718 / +0.07
+24 ns     672 / -0.27                   608 / +0.17                   748 / -0.44
+25 ns     700 / +0.32                   633 / +0.40                   779 / +0.05
+26 ns     728 / +0.92                   658 / +0.63                   810 / +0.54
+27 ns     755 / +0.51                   683 / +0.85                   840 / +0.03
+28 ns     782 / +0.11                   707 / +0.08                   871 / +0.51
+29 ns     809 / -0.30                   732 / +0.31                   901 / +0.00
+30 ns     837 / +0.30                   757 / +0.54                   931 / -0.51
+========  ============================  ============================  ============================
+
+- tt_1p20V_27C: 0.92 LSB from the line through all 29 points, 0.97 LSB from the line through the chain's five.
+- ss_1p14V_0C: 1.20 LSB from the line through all 29 points, 1.18 LSB from the line through the chain's five.
+- ff_1p26V_70C: 0.63 LSB from the line through all 29 points, 1.02 LSB from the line through the chain's five.
+
+No interval lies more than 1.5 LSB off its line at any corner.
+The largest distance, -1.20 LSB at 18 ns at ss_1p14V_0C, is the first shot of its deck, which reads low at the slow corner (the note "First shot of the linearity sweep"), and the slow corner's codes lie below the line from 16 to 22 ns as in the run below.
+
+With the reference on VCM and the amplifiers on VDD
+---------------------------------------------------
+
 The figures come from ``python3 scripts/sweep.py --jobs 4`` from a docs-only commit after 2dbf67c, so on the circuits of the CI run at 2dbf67c (S2 at 4 um with its dummy, Rzero at 4.2 kohm and the ramp bound).
 Each cell gives the code and its distance in LSB from the line through all 29 points of its corner.
 

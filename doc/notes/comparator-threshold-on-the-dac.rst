@@ -21,3 +21,6 @@ The SAR's last decisions come from either side, so the bench takes the mean of t
 It read 0.214 and 1.018 mV at tt_1p20V_27C, -0.043 and 0.338 mV at ss_1p14V_0C, and 0.311 and 1.457 mV at ff_1p26V_70C.
 With it the model bench read 64, 146, 283, 557 and 832 at tt against the chain's 64, 146, 283, 556 and 831, so model_agreement is 1 LSB (``signoff sim signoff/brevflight.toml model --corner tt_1p20V_27C``, extracted core and comparator).
 comp_dac replaces comp_block in the model bench, and comp_block stays the comparator's own bench (signoff/comparator.toml and the crossing record).
+
+Since the comparator takes its reference from the DAC's reference plate (the note on supply ripple in the last ns of the DAC's sampling), that input floats after sampling, so comp_dac moves both references together in place of VCM and reads the threshold as the reference plate less the top plate.
+Its coarse ramp spans about 11 mV and its fine ramps 1.4 mV, because the threshold moved to -2 to -4 mV with every bit at VREFN.

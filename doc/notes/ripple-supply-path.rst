@@ -64,3 +64,5 @@ ff_1p26V_70C   +0.48 -0.48  +0.33 -0.33  +9.66 -9.54  -8.88 +9.04  +0.42 -0.43  
 The sampled error is now under 0.55 LSB at every corner, which leaves a code for rounding within the 2 LSB that we aim at.
 The ripple bench at ff_1p26V_70C (`signoff sim signoff/brevflight.toml ripple --corner ff_1p26V_70C`, schematic) then reads ripple_shift = 2 LSB (5 before), with both edges 2 ns before the DAC stops sampling at 2 LSB and every other edge at 0 or 1, pin_step_mv = 22.1 and placement_error_ns = 0.089.
 That run took 12.8 minutes of one core.
+
+The deck has since gained the chip's decoupling and supply filter, SAMPLE through its kit buffer, groups 6 to 8, the reference plate and a lead parameter for the step (0.5 ns before SAMPLE falls by default), so the tables above came from the deck as it was then (the note on supply ripple in the last ns of the DAC's sampling).

@@ -60,3 +60,7 @@ signoff/brevflight.toml sets ``xtrtol=5`` in its ngspice initialisation.
 That keeps most of the saving and stays clear of the one deck that stopped at 7.
 reltol stays at 1e-4 and the method stays gear, as the kit's MOS models need.
 The decks without XSPICE devices (power, droop, the loop and noise benches, the block benches) are not affected.
+
+``make sweep JOBS=8`` on commit 8c3da54 (extracted core and comparator) stopped the same way with xtrtol at 5: its deck of 10 to 17 ns at ss_1p14V_0C reported a time step too small (1.25e-21 s) at 982.8 ns, in the SAR decisions of its second shot.
+A copy of the deck with a maximum time step of 0.5 ns ran through with xtrtol at 5, and the run folder rerun by ngspice directly with the truncation factor at 1 ran through too; both read the same eight codes (261 to 434).
+The sign-off benches keep xtrtol at 5, as every one of them ran through in the CI run at that commit. The sweep's deck was not changed, and the linearity record says which codes came from the copy.

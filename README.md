@@ -17,105 +17,114 @@ It is transistor-level IP on IHP SG13G2 with 1.2 V sg13_lv devices, for a supply
                                                                                              CODE[9:0], DONE, NORET, OVERRUN
 ```
 
-Bias, gating, the integrator, the sample-and-hold and the ramp bound are drawn as one cell, t2v_core (22,387 um2 by signoff's area figure, doc/t2v_core.png), with both OTA input pairs and the sink mirror in common-centroid rows and SUM and the hold amplifier's TOP shielded by VSS.
+Bias, gating, the integrator, the sample-and-hold and the ramp bound are drawn as one cell, t2v_core (22,654 um2 by signoff's area figure, doc/t2v_core.png), with both OTA input pairs and the sink mirror in common-centroid rows and SUM and the hold amplifier's TOP shielded by VSS.
+The bias and both amplifiers run from VDDA, which circuits/supply_filter.spice takes from VDD through 15 ohm with 68 pF to VSS, and the comparator compares the DAC's top plate with a reference plate of the array's size that samples VCM with it. Both keep a supply edge in the last ns of the DAC's sampling from moving the code (the note on supply ripple in the last ns of the DAC's sampling).
 Every bench of the whole converter simulates the cell's extracted netlist (capacitance only), and signoff/t2v_core.toml signs the cell off on its own with DRC, LVS and a short bench of the core.
 
 ## Results
 
-From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone at commit 013861e, with an empty HOME).
+From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone at commit 8c3da54, with an empty HOME, on two cores of this machine).
 The corner is where the row has the least margin.
-The netlist column says whether the bench simulates the extracted t2v_core (every other block from its schematic), schematics only, the real-number model with parameters from block benches, the logic's RTL around the model, or the routed logic.
+The netlist column says which drawn cells the bench simulates extracted (t2v_core and the comparator), every other block from its schematic, or that it is the real-number model with parameters from block benches, the logic's RTL around the model, or the routed logic.
 
 | row | limit | worst | corner | netlist | signoff's verdict |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | at least 200, at most 500 code | 282 | tt_1p20V_27C | extracted core | met on the schematic |
-| function | at least 200, at most 500 code | 255 | ss_1p14V_0C | extracted core | met on the schematic |
-| monotonic | at least 1  | 1 | tt_1p20V_27C | extracted core | met on the schematic |
-| fit_error_tt | at most 3 LSB | 0.824 | tt_1p20V_27C | extracted core | met on the schematic |
-| fit_error | at most 6 LSB | 0.824 | tt_1p20V_27C | extracted core | met on the schematic |
-| slope | at least 23.8, at most 32.2 codes/ns | 24.779 | ss_1p14V_0C | extracted core | met on the schematic |
-| code_min | at least 16 code | 57 | ss_1p14V_0C | extracted core | met on the schematic |
-| code_max | at most 1007 code | 926 | ff_1p26V_70C | extracted core | met on the schematic |
-| code_min_mismatch | at least 16 code | 38.5355 | ss_1p14V_0C, 3sigma of 10 samples | extracted core | met on the schematic |
-| code_max_mismatch | at most 1007 code | 972.539 | ff_1p26V_70C, 3sigma of 10 samples | extracted core | met on the schematic |
-| ripple_shift | at most 4 LSB | 3 | ss_1p14V_0C | extracted core | met on the schematic |
-| droop | at most 0.7 mV | 0.3033 | ff_1p26V_70C | extracted core | met on the schematic |
-| ext_stop | at most 6 LSB | 1 | tt_1p20V_27C | extracted core | met on the schematic |
-| power | at most 1 mW | 0.500006 | tt_1p20V_27C | extracted core | met on the schematic |
-| stability_integrator | at least 60 deg | 98.2682 | ff_1p26V_70C | schematic | met on the schematic |
-| stability_hold | at least 60 deg | 74.443 | ff_1p26V_70C | schematic | met on the schematic |
-| model_agreement | at most 2 LSB | 2 | tt_1p20V_27C | model, block benches on the extracted core | met on the schematic |
-| model_inl | at most 1.5 (stretch) LSB | 0.137 | ff_1p26V_70C | model, block benches on the extracted core | met on the schematic (stretch) |
-| time_noise | at most 40 (stretch) ps | 38.9071 | tt_1p20V_27C | schematic | met on the schematic (stretch) |
+| function_tt | at least 200, at most 500 code | 288 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| function | at least 200, at most 500 code | 261 | ss_1p14V_0C | extracted core and comparator | met on the schematic |
+| monotonic | at least 1  | 1 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| fit_error_tt | at most 3 LSB | 0.675 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| fit_error | at most 6 LSB | 0.741 | ss_1p14V_0C | extracted core and comparator | met on the schematic |
+| slope | at least 23.8, at most 32.2 codes/ns | 24.779 | ss_1p14V_0C | extracted core and comparator | met on the schematic |
+| code_min | at least 16 code | 63 | ss_1p14V_0C | extracted core and comparator | met on the schematic |
+| code_max | at most 1007 code | 931 | ff_1p26V_70C | extracted core and comparator | met on the schematic |
+| code_min_mismatch | at least 16 code | 46.2804 | ss_1p14V_0C, 3sigma of 10 samples | extracted core and comparator | met on the schematic |
+| code_max_mismatch | at most 1007 code | 951.681 | ff_1p26V_70C, 3sigma of 10 samples | extracted core and comparator | met on the schematic |
+| ripple_shift | at most 4 LSB | 3 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| droop | at most 0.7 mV | 0.3038 | ff_1p26V_70C | extracted core and comparator | met on the schematic |
+| ext_stop | at most 6 LSB | 1 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| power | at most 1 mW | 0.523291 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| stability_integrator | at least 60 deg | 98.3045 | ff_1p26V_70C | schematic | met on the schematic |
+| stability_hold | at least 60 deg | 74.4375 | ff_1p26V_70C | schematic | met on the schematic |
+| model_agreement | at most 2 LSB | 0 | tt_1p20V_27C | model, block benches on the extracted core and comparator | met on the schematic |
+| model_inl | at most 1.5 (stretch) LSB | 0.528 | ss_1p14V_0C | model, block benches on the extracted core and comparator | met on the schematic (stretch) |
+| time_noise | at most 40 (stretch) ps | 33.2899 | ff_1p26V_70C | schematic core, extracted comparator | met on the schematic (stretch) |
 | logic_bench | at most 0 count | 0 | tt_1p20V_27C | RTL and model | met |
-| flow_setup_slack | at least 0 ns | 0.8266 | tt_1p20V_27C | routed logic | met on the schematic |
+| flow_setup_slack | at least 0 ns | 1.6492 | tt_1p20V_27C | routed logic | met on the schematic |
 | flow_hold_slack | at least 0 ns | 0.1106 | tt_1p20V_27C | routed logic | met on the schematic |
 | flow_violations | at most 0 count | 0 | tt_1p20V_27C | routed logic | met on the schematic |
-| ripple_pin_step | at least 19 mV | 32.204 | ff_1p26V_70C | extracted core | met on the schematic |
-| ripple_placement | at most 0.5 ns | 0.064 | ss_1p14V_0C | extracted core | met on the schematic |
-| history | at most 1 LSB | 0 | tt_1p20V_27C | extracted core | met on the schematic |
-| phase_shift | at most 1 LSB | 1 | tt_1p20V_27C | extracted core | met on the schematic |
-| overrange_top_plate | at least -0.1 V | -0.0144868 | ss_1p14V_0C | extracted core | met on the schematic |
-| overrange_held | at least 0.1 V | 0.14218 | ss_1p14V_0C | extracted core | met on the schematic |
-| late_stop_top_plate | at least -0.1 V | -0.0143986 | ss_1p14V_0C | extracted core | met on the schematic |
-| late_stop_held | at least 0.1 V | 0.141914 | ss_1p14V_0C | extracted core | met on the schematic |
-| hold_settle | at most 0.5 LSB | 0.2702 | ss_1p14V_0C | extracted core | met on the schematic |
-| reset_level | at most 1 LSB | 0.0096 | ff_1p26V_70C | extracted core | met on the schematic |
-| sum_headroom | at least 0.28 V | 0.292709 | ff_1p26V_70C | extracted core | met on the schematic |
-| stability_track | at least 60 deg | 66.2616 | ff_1p26V_70C | schematic | met on the schematic |
-| ota_gain | at least 60 dB | 60.5632 | ff_1p26V_70C | schematic | met on the schematic |
-| ota_saturation | at least 50 mV | 65.1657 | ss_1p14V_0C | schematic | met on the schematic |
-| model_dnl | at most 0.5 LSB | 0.115 | ss_1p14V_0C | model, block benches on the extracted core | met on the schematic |
-| dac_dnl_mismatch | at most 1 LSB | 0.347454 | tt_1p20V_27C, 3sigma of 10 samples | schematic | met on the schematic |
+| ripple_pin_step | at least 19 mV | 27.763 | ff_1p26V_70C | extracted core and comparator | met on the schematic |
+| ripple_placement | at most 0.5 ns | 0.067 | ss_1p14V_0C | extracted core and comparator | met on the schematic |
+| history | at most 1 LSB | 0 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| phase_shift | at most 1 LSB | 1 | ff_1p26V_70C | extracted core and comparator | met on the schematic |
+| late_start_earliest | at least 1 count | 1 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| late_start_latest | at least 1 count | 1 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| overrange_top_plate | at least -0.1 V | -0.019192 | ss_1p14V_0C | extracted core and comparator | met on the schematic |
+| overrange_held | at least 0.1 V | 0.142367 | ss_1p14V_0C | extracted core and comparator | met on the schematic |
+| late_stop_top_plate | at least -0.1 V | -0.0191327 | ss_1p14V_0C | extracted core and comparator | met on the schematic |
+| late_stop_held | at least 0.1 V | 0.142119 | ss_1p14V_0C | extracted core and comparator | met on the schematic |
+| hold_settle | at most 0.5 LSB | 0.1616 | tt_1p20V_27C | extracted core and comparator | met on the schematic |
+| reset_level | at most 1 LSB | 0.0096 | ff_1p26V_70C | extracted core and comparator | met on the schematic |
+| sum_headroom | at least 0.28 V | 0.292662 | ff_1p26V_70C | extracted core and comparator | met on the schematic |
+| stability_track | at least 60 deg | 66.2498 | ff_1p26V_70C | schematic | met on the schematic |
+| ota_gain | at least 60 dB | 60.4603 | ff_1p26V_70C | schematic | met on the schematic |
+| ota_saturation | at least 50 mV | 58.4579 | ss_1p14V_0C | schematic | met on the schematic |
+| model_dnl | at most 0.5 LSB | 0.224 | tt_1p20V_27C | model, block benches on the extracted core and comparator | met on the schematic |
+| model_agreement_tt | at most 1 LSB | 0 | tt_1p20V_27C | model, block benches on the extracted core and comparator | met on the schematic |
+| model_missing_codes | at most 0 code | 0 | ff_1p26V_70C | model, block benches on the extracted core and comparator | met on the schematic |
+| time_noise_tt | at most 25 ps | 26.9152 | tt_1p20V_27C | schematic core, extracted comparator | missed on the schematic |
+| dac_dnl_mismatch | at most 1 LSB | 0.377515 | tt_1p20V_27C, 3sigma of 10 samples | extracted comparator | met on the schematic |
+| flow_recovery_slack | at least 0 ns | 17.5248 | tt_1p20V_27C | routed logic | met on the schematic |
+| flow_removal_slack | at least 0 ns | 0.2788 | tt_1p20V_27C | routed logic | met on the schematic |
 
-The same CI run signed off the drawn core alone (`signoff run signoff/t2v_core.toml`, SIGNOFF PASS): zero DRC errors, an LVS match, held_rate from 12.00 to 15.99 mV/ns at the three corners (11.9 to 16.1), and the planted fault ota_pair_gate_swapped caught.
-The planted faults of the whole converter were caught: comparator_inputs_swapped by function_tt, dac_bit1_unit_short (bit 1 of the DAC one unit short) by model_dnl, and noret_late_sample (NORET read from the first stage of its synchroniser) by logic_bench.
-model_agreement is met at its limit of 2 LSB. The open findings of the design review give the 1 LSB of offset that the model does not see.
-signoff/pending is empty, because nothing failed. A START lost without OVERRUN at the end of a conversion stays open as two listed misses of the logic testbenches, which fail no check (the design review's open findings).
-Every row is met at every corner.
-signoff prints "met on the schematic" for every row but logic_bench, because the blocks around the core are schematics; the netlist column gives what each bench simulated.
+The same CI run signed off the drawn core alone (`signoff run signoff/t2v_core.toml`, SIGNOFF PASS): zero DRC errors, an LVS match, held_rate from 12.01 to 16.00 mV/ns at the three corners (11.9 to 16.1), and the planted fault ota_pair_gate_swapped caught.
+It signed off the drawn comparator alone too (`signoff run signoff/comparator.toml`, SIGNOFF PASS): zero DRC errors, an LVS match and decision_delay from 1.63 to 3.33 ns (0.5 to 5).
+The planted faults of the whole converter were caught: comparator_inputs_swapped by function_tt, dac_bit1_unit_short (bit 1 of the DAC one unit short) by model_missing_codes, and noret_late_sample (NORET read from the first stage of its synchroniser) by logic_bench.
+The whole converter's run ends in SIGNOFF OPEN, because the project row time_noise_tt (at most 25 ps at tt) reads 26.92 ps and stands in signoff/pending after three recorded attempts. Every other row is met at every corner.
+One listed miss of the logic testbench remains, which fails no check (the design review's open findings).
+signoff prints "met on the schematic" for every row but logic_bench, because the blocks around the drawn cells are schematics; the netlist column gives what each bench simulated.
+
+The ripple bench places edges of both polarities 10 ns after START, 2 ns before HOLD, 2, 1.0, 0.75 and 0.5 ns before the DAC stops sampling, at the MSB decision and at a middle decision.
+ripple_shift is the largest move of the 20 ns code over these placements, 3 LSB at each corner: at tt_1p20V_27C from the falling edges 0.75 and 1.0 ns before the end of the sampling, at ff_1p26V_70C from the falling edges 2, 1.0 and 0.75 ns before it, and at ss_1p14V_0C from the rising edge 10 ns after START.
 
 The slope and the core's held rate pull against each other (DR-26 in the design review).
 In this run the code slope keeps 4.1% inside its lower limit at ss_1p14V_0C (24.78 codes/ns against 23.8).
-The core's held rate keeps 0.7% inside its upper limit at ff_1p26V_70C (15.99 mV/ns against 16.1) and 0.9% inside its lower limit at ss_1p14V_0C (12.00 against 11.9).
+The core's held rate keeps 0.7% inside its upper limit at ff_1p26V_70C (16.00 mV/ns against 16.1) and 0.9% inside its lower limit at ss_1p14V_0C (12.01 against 11.9).
 
 A code does not depend on where START falls against CLK.
 The phase bench converts 30 ns with START 3 ns before a rising CLK edge, so that HOLD comes 83 ns after START, and with START 0.5 ns after one, so that HOLD comes 100 ns after START.
-In this run the two codes differ by 0 LSB at ss_1p14V_0C and ff_1p26V_70C and by 1 LSB at tt_1p20V_27C (row phase_shift), and the held voltages by at most 0.67 LSB.
+In this run the two codes differ by 0 LSB at tt_1p20V_27C and ss_1p14V_0C and by 1 LSB at ff_1p26V_70C (row phase_shift), and the held voltages by at most 0.65 LSB.
 chain fires its 30 ns shot at the same early phase and its other shots 10 ns before an edge.
 
-A shot without STOP, or with a STOP beyond full scale, is ended by the ramp bound, so HELD stays at least 0.14 V below VDD and the DAC's top plate no lower than -0.015 V while it converts (rows overrange_held, overrange_top_plate, late_stop_held and late_stop_top_plate). It reads 1023, and NORET rises only when no STOP came.
+A shot without STOP, or with a STOP beyond full scale, is ended by the ramp bound, so HELD stays at least 0.14 V below VDD and the DAC's top plate no lower than -0.02 V while it converts (rows overrange_held, overrange_top_plate, late_stop_held and late_stop_top_plate). It reads 1023, and NORET rises only when no STOP came.
 
-CI's time: `bash .ci/run` took 2922 s (48.7 minutes) of wall time and 152.4 core-minutes (9087 s user and 55 s system time) on a fresh clone with an empty HOME, on this 8-core machine with at most 4 simulations at a time (`JOBS` in the Makefile).
-The sign-off run's spec check took 2054 s and its planted faults 713 s. `make flow` and `make gates` took about 2 minutes with two threads.
-The runs that cost most, summed from the run folders' time stamps (one thread a run, so runs that shared the machine read a little long):
+CI's time: `bash .ci/run` took 6417 s (107 minutes) of wall time and 212.2 core-minutes (12659 s user and 74 s system time) on a fresh clone with an empty HOME, on two cores of this 8-core machine (`taskset -c 0,1`, so `JOBS` in the Makefile was 2).
+The sign-off run's spec check took 5992 s and its planted faults 232 s. `make all` (the flow with two threads, its netlist and both layouts) took about 3 minutes when run alone on this machine.
+The runs that cost most, summed from the run folders' time stamps (one thread a run, and up to four runs shared the two cores, so the sum reads a little long):
 
 | bench | runs | minutes |
 | --- | --- | --- |
-| ripple | 3 | 32.1 |
-| model (planted fault dac_bit1_unit_short) | 3 | 21.5 |
-| power | 1 | 18.8 |
-| chain | 3 | 13.4 |
-| history | 3 | 12.2 |
-| model | 3 | 11.5 |
-| ends_long | 10 | 11.0 |
-| ends_short | 10 | 10.3 |
-| phase | 3 | 9.0 |
-| shot10 | 3 | 7.4 |
-| shot10 (planted fault comparator_inputs_swapped) | 1 | 3.6 |
-| all others | 29 | 6.6 |
-| sum | 72 | 157.3 |
+| ripple | 3 | 57.5 |
+| chain | 3 | 19.1 |
+| model | 3 | 18.8 |
+| shot10 | 3 | 18.6 |
+| power | 1 | 18.3 |
+| history | 3 | 15.2 |
+| ends_long | 10 | 14.6 |
+| ends_short | 10 | 13.4 |
+| phase | 3 | 12.4 |
+| comp_block (signoff/comparator.toml) | 3 | 12.4 |
+| all others | 34 | 22.8 |
+| sum | 76 | 223.2 |
 
-The whole CI run stays inside its budget of 180 core-minutes, so a 2-core machine needs about 80 minutes.
-The model bench, its planted fault and the flow's netlist in the power bench added most of the 47.5 core-minutes over the run at commit 2dbf67c.
-The power bench is over the 15 core-minutes that the plan allows it: it took 14.8 alone (the note on the clock tree's delay buffers) and 18.8 in this run beside three others.
+A 2-core machine finishes inside 120 minutes with 13 minutes to spare, but the run is over the 150 core-minutes that the design review aims at (DR-15). The ripple bench's seventeen shots and the extracted comparator in every whole-chip bench cost most of it.
+The power bench is over the 15 core-minutes that the plan allows it (the note on the clock tree's delay buffers).
 The whole-chip benches run with ngspice's truncation factor at 5 instead of the 1 that ngspice sets for decks with XSPICE devices (the note on the time step of the whole-chip benches), which took about a third off each of them.
 
 ## Real-number model
 
 model/brevflight_model.sv models the analog path as its equations.
 The held voltage is the pedestal plus the slope times the ramp's time plus the curvature times its square, plus the droop rate times the time from HOLD to the end of the DAC's sampling.
-The SAR compares it, MSB first, against the DAC's bit weights, with the top plate at VCM + sampling offset + attenuation x (DAC level - held voltage) and a comparator threshold that is a line in the DAC level (the note on the comparator threshold on the DAC's top plate).
+The SAR compares it, MSB first, against the DAC's bit weights, with the top plate at the reference plate + sampling offset + attenuation x (DAC level - held voltage) and a comparator threshold that is a line in the DAC level (the note on the comparator threshold on the DAC's top plate).
 The model takes START, FE_OUT, STOP_EXT, EXT_SEL, CLK and the logic's outputs at its ports, so the RTL drives it exactly as it drives the transistors, and it flags a comparator decision that the logic reads before it is made.
 
 The sign-off bench model (benches/model.py) takes the parameters from block benches at the corner that it runs at, through the corner's models and the extracted t2v_core:
@@ -124,8 +133,8 @@ The sign-off bench model (benches/model.py) takes the parameters from block benc
 | --- | --- |
 | slope, curvature, pedestal | benches/model_core.sp: START and FE_OUT through schmitt and stop_mux, t2v_core with sar_dac on HELD, the logic's HOLD, SAMPLE, INT_RST and CLR order, 2 and 16 ns at the chain's usual HOLD delay and 30 ns at its earliest, HELD where SAMPLE has fallen by a tenth, a parabola through the three |
 | droop | the same run, 1 us of hold after the 30 ns shot, read as the droop bench reads it |
-| sampling offset | the same run, the top plate 19 ns after SAMPLE falls with every bit at 0, less attenuation x (VREFN - HELD), mean of the 2 and 16 ns shots |
-| comparator threshold | benches/comp_dac.sp: sar_dac at codes 128 and 896 with the comparator clocked on its top plate, VCM stepped through the decisions, a line in the DAC level through the two thresholds |
+| sampling offset | the same run, the top plate less the reference plate 19 ns after SAMPLE falls with every bit at 0, less attenuation x (VREFN - HELD), mean of the 2 and 16 ns shots |
+| comparator threshold | benches/comp_dac.sp: sar_dac at codes 128 and 896 with the comparator clocked between its reference and top plates, both references stepped together through the decisions, a line in the DAC level through the two thresholds |
 | bit weights, attenuation | benches/dac_block.sp, each bit switched in turn |
 
 It then runs the RTL around the model in Icarus (benches/tb_model_codes.sv) on the chain's five shots and on a sweep of 6273 intervals from 2 to 30 ns, eight a code, and prints model.inl_lsb, model.dnl_lsb and model.missing_codes from the code transitions against their best-fit line.
