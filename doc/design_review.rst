@@ -72,7 +72,7 @@ Findings on the plan
      - The power bench with the synthesised logic is the longest run, and the whole run is up to 175 core-minutes.
      - minor
      - The logic's clock is gated outside a conversion. The ripple phases run as shots of one transient (see the changes below).
-     - the README's record of the CI run at commit 8c3da54 (6417 s for ``bash .ci/run`` on two cores) and the power bench's run time there (18.3 core-minutes at tt, beside other runs).
+     - the README's record of the CI run at commit 583aef9 (6753 s for ``bash .ci/run`` on two cores) and the power bench's run time there (19.8 core-minutes at tt, beside other runs).
    * - SR-1
      - The supply impedance was not defined. With 10 ohm and 1 nF of decoupling VDD moves only 3.6 mV of a 20 mV ripple edge before the sample, and a circuit that should fail the ripple row passes.
      - serious
@@ -113,7 +113,7 @@ The findings below come from that reading and from the netlists and waveforms of
      - The first CI run used 166 core-minutes, 66 of them in the two-shot mismatch bench, and the drawn core, the model and the flow would take a 2-core machine past 120 minutes.
      - serious
      - The mismatch rows read one-shot benches (ends_short at ss, ends_long at ff), each deck ends 20 ns after its last DONE, and the sign-off run runs at most four simulations at once. The sign-off run should stay under 150 core-minutes.
-     - the CI log and the README's record: the clean-clone CI run at commit 8c3da54 on two cores took 107 minutes of wall time, inside 120, and 212.2 core-minutes, over the 150 aimed at here. The ripple bench's seventeen shots (57.5 core-minutes at three corners) and the extracted comparator in every whole-chip bench cost most of it. The whole-chip benches set ngspice's truncation factor to 5 (the note "Time step of the whole-chip benches").
+     - the CI log and the README's record: the clean-clone CI run at commit 583aef9 on two cores took 112.6 minutes of wall time, inside 120, and 223.6 core-minutes, over the 150 aimed at here. The ripple bench's seventeen shots (64.5 core-minutes at three corners) and the extracted comparator in every whole-chip bench cost most of it. The whole-chip benches set ngspice's truncation factor to 5 (the note "Time step of the whole-chip benches").
    * - DR-16
      - A power bench that reads the flow's netlist finds no file in a fresh clone, because benches share no results.
      - serious
@@ -242,7 +242,7 @@ Shots that no bench ran were simulated at the three corners and at a crossing.
      - A clean-clone CI took 48.7 minutes against an aim of 30, with four simulations at a time on 8 cores, and the DAC fault reran the whole model bench at three corners (21.5 core-minutes).
      - minor
      - One simulation a core (the note "Simulations at once in the sign-off run"), the drawn cells' configurations beside the whole converter's, the DAC fault aimed at model_missing_codes at ff alone, and the power bench's idle time counted from five CLK periods (the note "Idle part of the power bench's period").
-     - the README's record of the CI run: 107 minutes and 212 core-minutes on two cores at commit 8c3da54, with the ripple bench's seventeen shots.
+     - the README's record of the CI run: 112.6 minutes and 223.6 core-minutes on two cores at commit 583aef9, with the ripple bench's seventeen shots.
    * - DR-35
      - A ripple edge 0.5 to 1 ns before the DAC stopped sampling moved the code 5 to 6 LSB.
      - serious

@@ -23,7 +23,7 @@ Every bench of the whole converter simulates the cell's extracted netlist (capac
 
 ## Results
 
-From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone at commit 8c3da54, with an empty HOME, on two cores of this machine).
+From `bash .ci/run` (build/signoff/brevflight/spec in a fresh clone at commit 583aef9, with an empty HOME, on two cores of this machine). That commit changed only documents after commit 8c3da54, and a run at 8c3da54 printed the same table.
 The corner is where the row has the least margin.
 The netlist column says which drawn cells the bench simulates extracted (t2v_core and the comparator), every other block from its schematic, or that it is the real-number model with parameters from block benches, the logic's RTL around the model, or the routed logic.
 
@@ -97,26 +97,26 @@ chain fires its 30 ns shot at the same early phase and its other shots 10 ns bef
 
 A shot without STOP, or with a STOP beyond full scale, is ended by the ramp bound, so HELD stays at least 0.14 V below VDD and the DAC's top plate no lower than -0.02 V while it converts (rows overrange_held, overrange_top_plate, late_stop_held and late_stop_top_plate). It reads 1023, and NORET rises only when no STOP came.
 
-CI's time: `bash .ci/run` took 6417 s (107 minutes) of wall time and 212.2 core-minutes (12659 s user and 74 s system time) on a fresh clone with an empty HOME, on two cores of this 8-core machine (`taskset -c 0,1`, so `JOBS` in the Makefile was 2).
-The sign-off run's spec check took 5992 s and its planted faults 232 s. `make all` (the flow with two threads, its netlist and both layouts) took about 3 minutes when run alone on this machine.
+CI's time: `bash .ci/run` took 6753 s (112.6 minutes) of wall time and 223.6 core-minutes (13347 s user and 71 s system time, `/usr/bin/time`) on a fresh clone with an empty HOME, on two cores of this 8-core machine (`taskset -c 0,1`, so `JOBS` in the Makefile was 2).
+The sign-off run's spec check took 6295 s and its planted faults 290 s, and the comparator's and t2v_core's own runs 494 s and 120 s. `make all` (the flow with two threads, its netlist and both layouts) took about 3 minutes when run alone on this machine.
 The runs that cost most, summed from the run folders' time stamps (one thread a run, and up to four runs shared the two cores, so the sum reads a little long):
 
 | bench | runs | minutes |
 | --- | --- | --- |
-| ripple | 3 | 57.5 |
-| chain | 3 | 19.1 |
-| model | 3 | 18.8 |
-| shot10 | 3 | 18.6 |
-| power | 1 | 18.3 |
+| ripple | 3 | 64.5 |
+| chain | 3 | 22.1 |
+| power | 1 | 19.8 |
+| model | 3 | 19.8 |
+| ends_short | 10 | 15.3 |
 | history | 3 | 15.2 |
-| ends_long | 10 | 14.6 |
-| ends_short | 10 | 13.4 |
-| phase | 3 | 12.4 |
-| comp_block (signoff/comparator.toml) | 3 | 12.4 |
-| all others | 34 | 22.8 |
-| sum | 76 | 223.2 |
+| shot10 | 3 | 14.7 |
+| ends_long | 10 | 14.0 |
+| comp_block (signoff/comparator.toml) | 3 | 13.5 |
+| phase | 3 | 12.1 |
+| all others, the four planted faults among them | 35 | 24.6 |
+| sum | 77 | 235.6 |
 
-A 2-core machine finishes inside 120 minutes with 13 minutes to spare, but the run is over the 150 core-minutes that the design review aims at (DR-15). The ripple bench's seventeen shots and the extracted comparator in every whole-chip bench cost most of it.
+A 2-core machine finished inside 120 minutes with 7.4 minutes to spare (13 minutes in the same measurement at commit 8c3da54, 6417 s and 212.2 core-minutes), and the run is over the 150 core-minutes that the design review aims at (DR-15). The ripple bench's seventeen shots and the extracted comparator in every whole-chip bench cost most of it.
 The power bench is over the 15 core-minutes that the plan allows it (the note on the clock tree's delay buffers).
 The whole-chip benches run with ngspice's truncation factor at 5 instead of the 1 that ngspice sets for decks with XSPICE devices (the note on the time step of the whole-chip benches), which took about a third off each of them.
 
